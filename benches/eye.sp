@@ -1,0 +1,39 @@
+* Skova-Shaper RZ PRBS7 eye and decoding
+* ------------------------------------------------------------------------------
+* eye.sp  Three PRBS7 periods and an isolated pulse
+* ------------------------------------------------------------------------------
+
+.include $ROOT/benches/fixture.sp
+.include $ROOT/benches/stimulus/prbs7_rz.inc
+.include $ROOT/cells/frontend.sp
+
+* supply and bias references
+Vdd     vdd   0     {vdd}
+Xref    iref_n iref_p vdd iref_ptat
+
+* photodiode at the pattern mean from time zero, so the offset loop starts
+* settled, plus the zero-mean pattern
+Ipd     0     pdi   dc 10.0787401575u
+Xstim   0     pdi   stim_prbs7
+Vpd     pdi   pd    0
+Cpd     pd    0     {cpd}
+Rpd     pd    in    20
+
+* front end and its load
+Xfe     in    outp  outn  iref_n iref_p vdd 0 frontend
+Cloadp  outp  0     50f
+Cloadn  outn  0     50f
+
+.option method=gear reltol=1e-4
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 1p 338n 0 5p
+let vdiff = v(outp) - v(outn)
+let iin   = i(Vpd)
+let vint  = v(xfe.xloop.vint) - v(xfe.xloop.dm)
+wrdata eye.dat vdiff iin vint
+.endc
+.end

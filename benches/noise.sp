@@ -1,0 +1,37 @@
+* Skova-Shaper input-referred noise
+* ------------------------------------------------------------------------------
+* noise.sp  Input-referred noise integrated from 10 kHz to 1 GHz
+* ------------------------------------------------------------------------------
+
+.include $ROOT/benches/fixture.sp
+.include $ROOT/cells/frontend.sp
+
+* supply and bias references
+Vdd     vdd   0     {vdd}
+Xref    iref_n iref_p vdd iref_ptat
+
+* photodiode, 20 Ohm series resistance; the resistor is the photodiode's own
+* and stays noiseless in the figure
+Ipd     0     pd    dc 0 ac 1
+Cpd     pd    0     {cpd}
+Rpd     pd    in    20 noisy=0
+
+* front end and its load
+Xfe     in    outp  outn  iref_n iref_p vdd 0 frontend
+Cloadp  outp  0     50f
+Cloadn  outn  0     50f
+
+.control
+set num_threads=1
+
+* transimpedance at 30 MHz for the output-referred figure
+ac lin 1 30e6 30e6
+let zt_ohm = mag(v(outp) - v(outn))
+
+noise v(outp,outn) Ipd dec 20 1e4 1e9
+setplot noise2
+let in_rms_na  = inoise_total * 1e9
+let out_over_zt_na = onoise_total / ac1.zt_ohm * 1e9
+print in_rms_na out_over_zt_na
+.endc
+.end

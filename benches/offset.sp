@@ -1,0 +1,34 @@
+* Skova-Shaper output offset, one mismatch sample a run
+* ------------------------------------------------------------------------------
+* offset.sp  Differential output at zero photocurrent
+* ------------------------------------------------------------------------------
+
+.include $ROOT/benches/fixture.sp
+.include $ROOT/cells/frontend.sp
+
+* supply and bias references
+Vdd     vdd   0     {vdd}
+Xref    iref_n iref_p vdd iref_ptat
+
+* dark photodiode
+Ipd     0     pd    dc 0
+Cpd     pd    0     0.3p
+Rpd     pd    in    20
+
+* front end and its load
+Xfe     in    outp  outn  iref_n iref_p vdd 0 frontend
+Cloadp  outp  0     50f
+Cloadn  outn  0     50f
+
+.option method=gear reltol=1e-4
+
+.control
+set num_threads=1
+tran 100p 200n
+meas tran vos_v  avg v(outp,outn) from=150n to=200n
+meas tran vint_v avg v(xfe.xloop.vint,xfe.xloop.dm) from=150n to=200n
+let vos_mv  = vos_v * 1e3
+let vint_mv = vint_v * 1e3
+print vos_mv vint_mv
+.endc
+.end

@@ -1,0 +1,35 @@
+* ------------------------------------------------------------------------------
+* frontend.sp  Skova-Shaper receiver front end, top level
+* ------------------------------------------------------------------------------
+
+.subckt frontend in outp outn iref_n iref_p vdd vss
+
+* bias lines
+Xbias   iref_n iref_p vbp vdd vss bias
+
+* input stage, signal and replica arms
+Xsig    in   sig  iref_n vbp vdd vss rgc
+Xrep    inr  rep  iref_n vbp vdd vss rgc
+
+* replica photodiode dummy, 0.3 pF
+XCdum   inr  vss  cap_cmim w=14.1u l=14.1u
+
+* shaping network, gain and output buffer
+Xsh1    sig  rep  s1p  s1n  iref_n vdd vss shaper1
+Xsh2    s1p  s1n  s2p  s2n  iref_n vdd vss shaper2
+Xgain   s2p  s2n  gp   gn   iref_n vdd vss gain
+Xbuf    gp   gn   outp outn iref_n vdd vss buffer
+
+* offset loop, senses the outputs and sinks from both inputs
+Xloop   outp outn in   inr  iref_n vbp vdd vss offset_loop
+
+* wiring between blocks, about 50 um each
+Cw_sig  sig  vss 6f
+Cw_rep  rep  vss 6f
+Cw_s1p  s1p  vss 6f
+Cw_s1n  s1n  vss 6f
+Cw_s2p  s2p  vss 6f
+Cw_s2n  s2n  vss 6f
+Cw_gp   gp   vss 6f
+Cw_gn   gn   vss 6f
+.ends frontend

@@ -1,0 +1,45 @@
+* ------------------------------------------------------------------------------
+* offset_loop.sp  gm-C offset and mean-photocurrent cancellation loop
+* ------------------------------------------------------------------------------
+* Senses the buffer outputs, integrates on vint and steers a degenerated pair
+* that sinks the correction current from the two RGC inputs (injs signal arm,
+* injr replica arm).
+
+.subckt offset_loop sensep sensen injs injr vbn vbp vdd vss
+
+* sense pair tail, 4 uA (1/12.5 of the pmos unit)
+XM0    vsp  vbp  vdd  vdd sg13_lv_pmos w=0.64u l=1u ng=1
+
+* sense prefilter, 2 MHz; the 130 mV pulses would otherwise be rectified by
+* the pair and pull the integrator off the data mean
+XRfp   sensep fp  vss  rhigh w=0.5u l=75u b=0
+XRfn   sensen fn  vss  rhigh w=0.5u l=75u b=0
+XCfp   vss  fp   vss  vss sg13_lv_nmos w=8u l=4u ng=2
+XCfn   vss  fn   vss  vss sg13_lv_nmos w=8u l=4u ng=2
+
+* sense pair, WL 16 um2 each for offset, long for output resistance
+XM1    dm   fp   vsp  vdd sg13_lv_pmos w=4u  l=4u  ng=1
+XM2    vint fn   vsp  vdd sg13_lv_pmos w=4u  l=4u  ng=1
+
+* degenerated mirror load; the 0.2 V across the rhigh legs lifts vint to about
+* 0.7 V, which keeps the injection pair and its sinks saturated
+XM3    dm   dm   sm3  vss sg13_lv_nmos w=0.6u l=4u  ng=1
+XM4    vint dm   sm4  vss sg13_lv_nmos w=0.6u l=4u  ng=1
+XRm3   sm3  vss  vss  rhigh w=0.5u l=30u b=0
+XRm4   sm4  vss  vss  rhigh w=0.5u l=30u b=0
+
+* integrating capacitor, inversion at vint ~ 0.7 V
+XCint  vss  vint vss  vss sg13_lv_nmos w=100u l=8u ng=10
+
+* injection pair, degenerated for range and low injected noise
+XM5    injs vint si   vss sg13_lv_nmos w=4u  l=0.5u ng=1
+XM6    injr dm   sr   vss sg13_lv_nmos w=4u  l=0.5u ng=1
+XRdeg  si   sr   vss  rppd w=0.5u l=11u b=0
+XM7    si   vbn  vss  vss sg13_lv_nmos w=2.4u l=1u  ng=1
+XM8    sr   vbn  vss  vss sg13_lv_nmos w=2.4u l=1u  ng=1
+
+* wire loads
+Cw_vint vint vss 5f
+Cw_injs injs vss 10f
+Cw_injr injr vss 10f
+.ends offset_loop

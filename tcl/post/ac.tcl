@@ -1,0 +1,68 @@
+# ------------------------------------------------------------------------------
+# ac.tcl  Stage gains and poles from the ac bench
+# ------------------------------------------------------------------------------
+
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root tcl wave.tcl]
+source [file join $root tcl polemeas.tcl]
+
+namespace eval acpost {
+    # stage, the node before it, denominator order, fit band in Hz
+    variable stages {
+        {rgc     iin     3 1e7 8e9}
+        {shaper1 rgc     2 1e7 5e9}
+        {shaper2 shaper1 3 1e7 6e9}
+        {gain    shaper2 2 1e7 8e9}
+        {buffer  gain    1 1e7 8e9}
+    }
+}
+
+proc acpost::folder {} {
+    global argv env
+    if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
+        return $env(SIGNOFF_DIR)
+    }
+    if {[llength $argv] > 0} {
+        return [lindex $argv 0]
+    }
+    error "no run folder (set SIGNOFF_DIR or give it as the argument)"
+}
+
+proc acpost::main {} {
+    variable stages
+    set data [wave::read [file join [folder] ac_stages.dat] frequency]
+    set frequencies [wave::x $data]
+    set figures {}
+    foreach stage $stages {
+        lassign $stage name before order low high
+        lassign [wave::complex $data $name] out_re out_im
+        lassign [wave::complex $data $before] in_re in_im
+        set re {}
+        set im {}
+        foreach a $out_re b $out_im c $in_re d $in_im {
+            lassign [polemeas::cdiv [list $a $b] [list $c $d]] x y
+            lappend re $x
+            lappend im $y
+        }
+        set result [polemeas::stage $frequencies $re $im $order $low $high]
+        lappend figures ${name}_gain [dict get $result gain]
+        set n 0
+        foreach pole [dict get $result poles] {
+            incr n
+            lassign $pole kind f0 q
+            lappend figures ${name}_p${n}_ghz $f0
+            if {$kind eq "pair"} {
+                lappend figures ${name}_p${n}_q $q
+            }
+        }
+    }
+    return $figures
+}
+
+if {[catch {acpost::main} figures]} {
+    puts stderr "post/ac: $figures"
+    exit 1
+}
+foreach {name value} $figures {
+    puts [format "%s = %.6g" $name $value]
+}

@@ -1,0 +1,73 @@
+# ------------------------------------------------------------------------------
+# eye.tcl  Eye bench figures for RZ PRBS7
+# ------------------------------------------------------------------------------
+
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root tcl pulse.tcl]
+source [file join $root tcl eye.tcl]
+source [file join $root tcl stimulus.tcl]
+
+proc run_folder {} {
+    global argv env
+    if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
+        return $env(SIGNOFF_DIR)
+    }
+    if {[llength $argv] > 0} {
+        return [lindex $argv 0]
+    }
+    error "no run folder (set SIGNOFF_DIR or give it as the argument)"
+}
+
+proc main {} {
+    set path    [file join [run_folder] eye.dat]
+    set bit     $target::bit_s
+    set pattern [stimulus::eye_pattern]
+    set bits    [dict get $pattern bits]
+    set start   [dict get $pattern start]
+    set first   [dict get $pattern first]
+    set count   [dict get $pattern count]
+
+    set data   [wave::read $path time]
+    set times  [wave::x $data]
+    set output [wave::column $data vdiff]
+    set input  [wave::column $data iin]
+    set vint   [wave::column $data vint]
+    if {[catch {stimulus::check $times $input $bits $start} message]} {
+        error "[file tail $path]: $message"
+    }
+
+    # isolated pulse for h(ts) and the zero level
+    set isolated [expr {$start + [dict get $pattern isolated] * $bit}]
+    set t0 [pulse::onset $times $input [expr {$isolated - 0.5 * $bit}]]
+    set pulse [pulse::measure $times $output $t0]
+    set peak  [dict get $pulse peak]
+    set zero  [dict get $pulse zero]
+
+    # eye over the measured periods
+    set from [expr {$start + $first * $bit}]
+    set eye [eye::measure $times $output [lrange $bits $first [expr {$first + $count - 1}]] \
+        $from $bit $peak $zero $target::d]
+    lassign [wave::range $times $vint $from \
+        [expr {$from + ($count - 1 + $eye::phase_bits) * $bit}]] low high
+
+    return [list \
+        opening_pct  [dict get $eye opening_pct] \
+        bit_errors   [dict get $eye bit_errors] \
+        errors_0v    [dict get $eye errors_0v] \
+        width_ui     [dict get $eye width_ui] \
+        width_0v_ui  [dict get $eye width_0v_ui] \
+        phase_ps     [expr {[dict get $eye phase] / 1e-12}] \
+        low_one_mv   [expr {[dict get $eye low_one] * 1e3}] \
+        high_zero_mv [expr {[dict get $eye high_zero] * 1e3}] \
+        peak_mv      [expr {$peak * 1e3}] \
+        zero_mv      [expr {$zero * 1e3}] \
+        int_drift_mv [expr {($high - $low) * 1e3}]]
+}
+
+if {[catch {main} figures]} {
+    puts stderr "post/eye: $figures"
+    exit 1
+}
+foreach {name value} $figures {
+    puts [format "%s = %.8g" $name $value]
+}
