@@ -33,7 +33,7 @@ set wr_vecnames
 tran 1p 338n 0 5p
 let vdiff = v(outp) - v(outn)
 let iin   = i(Vpd)
-let vint  = v(xfe.xloop.vint) - v(xfe.xloop.dm)
+let vint  = v(xfe.xloop.vint) - v(xfe.xloop.vref)
 wrdata eye.dat vdiff iin vint
 .endc
 .end

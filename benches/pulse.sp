@@ -33,7 +33,7 @@ foreach cpd 0.2p 0.3p 0.4p
   tran 1p 30n 0 5p
   let vdiff = v(outp) - v(outn)
   let iin   = i(Vpd)
-  let vint  = v(xfe.xloop.vint) - v(xfe.xloop.dm)
+  let vint  = v(xfe.xloop.vint) - v(xfe.xloop.vref)
   wrdata pulse_{$cpd}.dat vdiff iin vint
 end
 .endc

@@ -7,8 +7,10 @@
 
 .subckt offset_loop sensep sensen injs injr vbn vbp vdd vss
 
-* sense pair tail, 4 uA (1/12.5 of the pmos unit)
-XM0    vsp  vbp  vdd  vdd sg13_lv_pmos w=0.64u l=1u ng=1
+* tail of the sense pair and its reference leg, 6 uA
+XM0a   vsp  vbp  vdd  vdd sg13_lv_pmos w=0.64u l=2u ng=1
+XM0b   vsp  vbp  vdd  vdd sg13_lv_pmos w=0.64u l=2u ng=1
+XM0c   vsp  vbp  vdd  vdd sg13_lv_pmos w=0.64u l=2u ng=1
 
 * sense prefilter, 2 MHz; the 130 mV pulses would otherwise be rectified by
 * the pair and pull the integrator off the data mean
@@ -21,20 +23,31 @@ XCfn   vss  fn   vss  vss sg13_lv_nmos w=8u l=4u ng=2
 XM1    dm   fp   vsp  vdd sg13_lv_pmos w=4u  l=4u  ng=1
 XM2    vint fn   vsp  vdd sg13_lv_pmos w=4u  l=4u  ng=1
 
-* degenerated mirror load; the 0.2 V across the rhigh legs lifts vint to about
+* degenerated mirror load; the 0.3 V across the rhigh legs lifts vint to about
 * 0.7 V, which keeps the injection pair and its sinks saturated
 XM3    dm   dm   sm3  vss sg13_lv_nmos w=0.6u l=4u  ng=1
 XM4    vint dm   sm4  vss sg13_lv_nmos w=0.6u l=4u  ng=1
-XRm3   sm3  vss  vss  rhigh w=0.5u l=30u b=0
-XRm4   sm4  vss  vss  rhigh w=0.5u l=30u b=0
+XRm3   sm3  vss  vss  rhigh w=0.5u l=48u b=0
+XRm4   sm4  vss  vss  rhigh w=0.5u l=48u b=0
+
+* quiet reference for the injection pair. A third sense device, driven by
+* the common mode of the filtered inputs, feeds a copy of the diode, so vref
+* equals the diode level at balance by construction. The diode node itself
+* follows the data and would feed it straight into the replica arm.
+XRcp   fp   fcm  vss  rhigh w=0.5u l=150u b=0
+XRcn   fn   fcm  vss  rhigh w=0.5u l=150u b=0
+XM9    vref fcm  vsp  vdd sg13_lv_pmos w=4u  l=4u  ng=1
+XM10   vref vref sm10 vss sg13_lv_nmos w=0.6u l=4u  ng=1
+XRm10  sm10 vss  vss  rhigh w=0.5u l=48u b=0
+XCref  vss  vref vss  vss sg13_lv_nmos w=20u l=8u ng=2
 
 * integrating capacitor, inversion at vint ~ 0.7 V
-XCint  vss  vint vss  vss sg13_lv_nmos w=100u l=8u ng=10
+XCint  vss  vint vss  vss sg13_lv_nmos w=60u l=8u ng=6
 
 * injection pair, degenerated for range and low injected noise
 XM5    injs vint si   vss sg13_lv_nmos w=4u  l=0.5u ng=1
-XM6    injr dm   sr   vss sg13_lv_nmos w=4u  l=0.5u ng=1
-XRdeg  si   sr   vss  rppd w=0.5u l=11u b=0
+XM6    injr vref sr   vss sg13_lv_nmos w=4u  l=0.5u ng=1
+XRdeg  si   sr   vss  rppd w=0.5u l=8u b=0
 XM7    si   vbn  vss  vss sg13_lv_nmos w=2.4u l=1u  ng=1
 XM8    sr   vbn  vss  vss sg13_lv_nmos w=2.4u l=1u  ng=1
 

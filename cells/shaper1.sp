@@ -21,7 +21,7 @@ XMBt   sb   vbn  vss  vss sg13_lv_nmos w=40u l=1u    ng=10
 * feedback pair, 0.1 mA a side; sets L0 and so Q
 XMF1   xp   outp sf   vss sg13_lv_nmos w={wf} l=0.15u ng=2
 XMF2   xn   outn sf   vss sg13_lv_nmos w={wf} l=0.15u ng=2
-XMFt   sf   vbn  vss  vss sg13_lv_nmos w=16u l=1u    ng=4
+XMFt   sf   vbn  vss  vss sg13_lv_nmos w={ft_w} l=1u    ng={ft_ng}
 
 * loads
 XR1p   vdd  xp   vss  rppd w=2u l={r1_l} b=0

@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------
-* shaper2.sp  Second shaping stage, complex pair and real pole
+* shaper2.sp  Second shaping stage, active-feedback complex pair
 * ------------------------------------------------------------------------------
 * Two RC-loaded pairs in a loop closed by a feedback pair. With equal node time
 * constants tau the pair sits at w0 = sqrt(1 + L0)/tau and Q = sqrt(1 + L0)/2,
@@ -14,35 +14,30 @@ XMA2   xp   inn  sa   vss sg13_lv_nmos w=24u l=0.15u ng=4
 XMAt   sa   vbn  vss  vss sg13_lv_nmos w=40u l=1u    ng=10
 
 * forward pair, 0.25 mA a side
-XMB1   yn   xp   sb   vss sg13_lv_nmos w=24u l=0.15u ng=4
-XMB2   yp   xn   sb   vss sg13_lv_nmos w=24u l=0.15u ng=4
+XMB1   outn   xp   sb   vss sg13_lv_nmos w=24u l=0.15u ng=4
+XMB2   outp   xn   sb   vss sg13_lv_nmos w=24u l=0.15u ng=4
 XMBt   sb   vbn  vss  vss sg13_lv_nmos w=40u l=1u    ng=10
 
 * feedback pair, 0.1 mA a side; sets L0 and so Q
-XMF1   xp   yp   sf   vss sg13_lv_nmos w={wf2} l=0.15u ng=2
-XMF2   xn   yn   sf   vss sg13_lv_nmos w={wf2} l=0.15u ng=2
-XMFt   sf   vbn  vss  vss sg13_lv_nmos w=16u l=1u    ng=4
+XMF1   xp   outp   sf   vss sg13_lv_nmos w={wf2} l=0.15u ng=2
+XMF2   xn   outn   sf   vss sg13_lv_nmos w={wf2} l=0.15u ng=2
+XMFt   sf   vbn  vss  vss sg13_lv_nmos w={ft_w2} l=1u    ng={ft_ng2}
 
 * loads
 XR1p   vdd  xp   vss  rppd w=2u l={r1_l2} b=0
 XR1n   vdd  xn   vss  rppd w=2u l={r1_l2} b=0
-XR2p   vdd  yp   vss  rppd w=2u l={r2_l2} b=0
-XR2n   vdd  yn   vss  rppd w=2u l={r2_l2} b=0
+XR2p   vdd  outp   vss  rppd w=2u l={r2_l2} b=0
+XR2n   vdd  outn   vss  rppd w=2u l={r2_l2} b=0
 
 * shaping capacitors, nmos in inversion at about 0.95 V
 XC1p   vss  xp   vss  vss sg13_lv_nmos w={c1_w2} l=1u ng=2
 XC1n   vss  xn   vss  vss sg13_lv_nmos w={c1_w2} l=1u ng=2
-XC2p   vss  yp   vss  vss sg13_lv_nmos w={c2_w2} l=1u ng=2
-XC2n   vss  yn   vss  vss sg13_lv_nmos w={c2_w2} l=1u ng=2
+XC2p   vss  outp   vss  vss sg13_lv_nmos w={c2_w2} l=1u ng=2
+XC2n   vss  outn   vss  vss sg13_lv_nmos w={c2_w2} l=1u ng=2
 
 Cw_xp   xp   vss 3f
 Cw_xn   xn   vss 3f
-Cw_yp   yp   vss 5f
-Cw_yn   yn   vss 5f
+Cw_outp   outp   vss 5f
+Cw_outn   outn   vss 5f
 
-* real pole, series rppd into a MOS shunt
-XR3p   yp   outp vss  rppd w=1u l={r3_l2} b=0
-XR3n   yn   outn vss  rppd w=1u l={r3_l2} b=0
-XC3p   vss  outp vss  vss sg13_lv_nmos w={c3_w2} l=1u ng=2
-XC3n   vss  outn vss  vss sg13_lv_nmos w={c3_w2} l=1u ng=2
 .ends shaper2

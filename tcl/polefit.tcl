@@ -30,15 +30,16 @@ namespace eval polefit {
     }
 
     # optimiser settings
-    variable seed           20240611
-    variable random_starts  6
-    variable iterations     450
+    variable seed           1
+    variable random_starts  11
+    variable iterations     400
     variable polish_rounds  3
     variable polish_iters   300
 
-    # Poles closer than this (relative) are merged into one multiple pole,
-    # because residues of nearly equal poles cancel and lose precision.
-    variable merge_tol 1e-5
+    # Poles closer than this (relative) are merged at their mean into one
+    # multiple pole, because residues of nearly equal poles cancel and lose
+    # precision. The merge moves the response only in second order.
+    variable merge_tol 1e-3
 
     # peak search
     variable grid_ns    0.025
@@ -195,13 +196,13 @@ proc polefit::cluster_poles {poles} {
     foreach p $poles {
         lassign $p re im
         if {$re >= 0.0} { error "pole {$p} is not in the left half plane" }
+        set near_real [expr {2.0*abs($im) <= $merge_tol*[cabs $p]}]
         if {$im < 0.0} {
-            incr lower
+            if {!$near_real} { incr lower }
             continue
         }
-        if {$im > 0.0 && 2.0*$im <= $merge_tol*[cabs $p]} {
+        if {$im > 0.0 && $near_real} {
             lappend upper [list $re 0.0] [list $re 0.0]
-            incr lower
             continue
         }
         lappend upper $p
@@ -421,10 +422,10 @@ proc polefit::elmore_ns {poles} {
 # ==============================================================================
 
 # Time of the maximum: coarse grid, then Newton on h' kept inside the
-# bracket. With single set, the grid stops once the pulse has fallen to a
-# quarter of its largest value. That is safe only for a single-lobed pulse
-# that starts from zero, as from these low-Q all-pole networks.
-proc polefit::find_peak {command t_lo t_hi {single 0}} {
+# bracket. Past t_stop the grid ends once the pulse has fallen to a quarter
+# of its largest value. That is safe only for a single-lobed pulse, and
+# t_stop must lie beyond the rounding noise before the pulse rises.
+proc polefit::find_peak {command t_lo t_hi {t_stop Inf}} {
     variable grid_ns
     variable newton_max
     set best_t $t_lo
@@ -436,7 +437,7 @@ proc polefit::find_peak {command t_lo t_hi {single 0}} {
         if {$h > $best_h} {
             set best_h $h
             set best_t $t
-        } elseif {$single && $best_h > 0.0 && $h < 0.25*$best_h} {
+        } elseif {$t > $t_stop && $h < 0.25*$best_h} {
             break
         }
     }
@@ -465,10 +466,10 @@ proc polefit::find_peak {command t_lo t_hi {single 0}} {
 
 # All figures for a response given as a command prefix returning
 # {h dh ddh} at t in ns
-proc polefit::figures {command t_lo t_hi {single 0}} {
+proc polefit::figures {command t_lo t_hi {t_stop Inf}} {
     set bit [expr {$target::bit_s*1e9}]
     set d $target::d
-    set t_s [find_peak $command $t_lo $t_hi $single]
+    set t_s [find_peak $command $t_lo $t_hi $t_stop]
     set peak [lindex [{*}$command $t_s] 0]
 
     set r_minus [expr {[lindex [{*}$command [expr {$t_s - 0.5*$bit}]] 0]/$peak}]
@@ -500,8 +501,10 @@ proc polefit::figures {command t_lo t_hi {single 0}} {
 proc polefit::measure {fixed fitted {k 1.0}} {
     set poles [sections_poles [concat $fixed [scale_sections $fitted $k]]]
     set lambda [response $poles]
-    set t_hi [expr {[lindex [pulse_ramps] end-1] + 4.0*[elmore_ns $poles] + 0.4}]
-    figures [list apply $lambda] 0.0 $t_hi 1
+    set elmore [elmore_ns $poles]
+    set t_stop [expr {[lindex [pulse_ramps] end-1] + $elmore}]
+    set t_hi [expr {$t_stop + 3.0*$elmore + 0.4}]
+    figures [list apply $lambda] 0.0 $t_hi $t_stop
 }
 
 # ==============================================================================
@@ -740,8 +743,6 @@ proc polefit::header {command} {
     lappend lines "#"
     return [join $lines \n]
 }
-
-proc polefit::format_ghz {x} { format %.4f $x }
 
 proc polefit::pole_table {stages sections} {
     variable pi

@@ -10,8 +10,11 @@ namespace eval target {
     variable amplitude_a  40e-6
 
     # cost weights, shared by the pole fit and the pulse measurement
+    # E_td is weighted four times E_is because the half-bit ratio row has the
+    # least margin across the corners, while residual ISI stays far inside
+    # its limit.
     variable w_is 1.0
-    variable w_td 1.0
+    variable w_td 4.0
     variable w_zs 0.05
 
     # cursor sets, in bits from the sampling instant

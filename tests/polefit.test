@@ -140,7 +140,27 @@ test response-1.3 {equal real poles merge into an exact double pole} -body {
         [expr {[worst_error {{real 1.5} {real 1.500001}} [list ramp_double $tau]] < 1e-5}]
 } -result {1 1 1}
 
-test response-1.4 {slope matches a difference quotient of the response} -body {
+test response-1.4 {nearly equal poles either side of the merge match RK4} -body {
+    set result {}
+    foreach sections {
+        {{real 1.5} {real 1.5013} {real 1.4987} {real 3.0}}
+        {{real 1.5} {real 1.5017} {real 1.4983} {real 3.0}}
+        {{pair 1.5 0.7} {pair 1.5017 0.7} {real 3.0}}
+        {{pair 1.5 0.5000001} {real 3.0}}
+    } {
+        set lambda [polefit::response [polefit::sections_poles $sections]]
+        set worst 0.0
+        set peak 0.0
+        foreach {t y} [integrate $sections 3.0 0.0005] {
+            set peak [expr {max($peak, abs($y))}]
+            set worst [expr {max($worst, abs($y - [lindex [apply $lambda $t] 0]))}]
+        }
+        lappend result [expr {$worst/$peak < 1e-6}]
+    }
+    return $result
+} -result {1 1 1 1}
+
+test response-1.5 {slope matches a difference quotient of the response} -body {
     set lambda [polefit::response [polefit::sections_poles $fixed]]
     set worst 0.0
     foreach t {0.03 0.3 0.6 1.5} {
@@ -152,7 +172,7 @@ test response-1.4 {slope matches a difference quotient of the response} -body {
     expr {$worst < 1e-6}
 } -result 1
 
-test response-1.5 {whole chain matches RK4 integration of its sections} -body {
+test response-1.6 {whole chain matches RK4 integration of its sections} -body {
     set sections [concat $fixed $fitted]
     set lambda [polefit::response [polefit::sections_poles $sections]]
     set samples [integrate $sections 3.0 0.0005]
@@ -165,7 +185,7 @@ test response-1.5 {whole chain matches RK4 integration of its sections} -body {
     expr {$worst/$peak < 1e-7}
 } -result 1
 
-test response-1.6 {response is zero before the pulse} -body {
+test response-1.7 {response is zero before the pulse} -body {
     set lambda [polefit::response [polefit::sections_poles $fixed]]
     apply $lambda -0.1
 } -result {0.0 0.0 0.0}
@@ -193,12 +213,18 @@ test figures-1.2 {sampling instant sits on the maximum} -body {
 } -result {1 1}
 
 test figures-1.3 {early stop of the peak search finds the full-grid peak} -body {
-    set poles [polefit::sections_poles [concat $fixed $fitted]]
-    set command [list apply [polefit::response $poles]]
-    set full [polefit::find_peak $command 0.0 6.0 0]
-    set early [polefit::find_peak $command 0.0 6.0 1]
-    expr {abs($full - $early) < 1e-9}
-} -result 1
+    set result {}
+
+    # the second set has rounding noise ahead of the pulse
+    foreach sections [list $fitted {{pair 1.536 0.645} {pair 1.421 0.720} {real 1.560} {real 1.516} {real 1.519}}] {
+        set poles [polefit::sections_poles [concat $fixed $sections]]
+        set command [list apply [polefit::response $poles]]
+        set full [polefit::find_peak $command 0.0 6.0]
+        set t_s [dict get [polefit::measure $fixed $sections] t_s_ns]
+        lappend result [expr {abs($full - $t_s) < 1e-9 && $t_s > 0.5}]
+    }
+    return $result
+} -result {1 1}
 
 test figures-1.4 {slower fitted poles raise both half-bit ratios} -body {
     set nominal [polefit::measure $fixed $fitted 1.0]

@@ -11,7 +11,7 @@ namespace eval acpost {
     variable stages {
         {rgc     iin     3 1e7 8e9}
         {shaper1 rgc     2 1e7 5e9}
-        {shaper2 shaper1 3 1e7 6e9}
+        {shaper2 shaper1 2 1e7 5e9}
         {gain    shaper2 2 1e7 8e9}
         {buffer  gain    1 1e7 8e9}
     }
