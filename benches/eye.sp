@@ -4,6 +4,9 @@
 * ------------------------------------------------------------------------------
 
 .include $ROOT/benches/fixture.sp
+
+* nominal Cpd for runs that give none
+.param cpd=0.3p
 .include $ROOT/benches/stimulus/prbs7_rz.inc
 .include $ROOT/cells/frontend.sp
 

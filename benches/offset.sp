@@ -25,8 +25,10 @@ Cloadn  outn  0     50f
 .control
 set num_threads=1
 tran 100p 200n
-meas tran vos_v  avg v(outp,outn) from=150n to=200n
-meas tran vint_v avg v(xfe.xloop.vint,xfe.xloop.vref) from=150n to=200n
+let vout_diff = v(outp) - v(outn)
+let vint_diff = v(xfe.xloop.vint) - v(xfe.xloop.vref)
+meas tran vos_v  avg vout_diff from=150n to=200n
+meas tran vint_v avg vint_diff from=150n to=200n
 let vos_mv  = vos_v * 1e3
 let vint_mv = vint_v * 1e3
 print vos_mv vint_mv

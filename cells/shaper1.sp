@@ -18,22 +18,22 @@ XMB1   outn xp   sb   vss sg13_lv_nmos w=24u l=0.15u ng=4
 XMB2   outp xn   sb   vss sg13_lv_nmos w=24u l=0.15u ng=4
 XMBt   sb   vbn  vss  vss sg13_lv_nmos w=40u l=1u    ng=10
 
-* feedback pair, 0.1 mA a side; sets L0 and so Q
-XMF1   xp   outp sf   vss sg13_lv_nmos w={wf} l=0.15u ng=2
-XMF2   xn   outn sf   vss sg13_lv_nmos w={wf} l=0.15u ng=2
-XMFt   sf   vbn  vss  vss sg13_lv_nmos w={ft_w} l=1u    ng={ft_ng}
+* feedback pair, 75 uA a side; sets L0 and so Q
+XMF1   xp   outp sf   vss sg13_lv_nmos w=2.2u l=0.15u ng=2
+XMF2   xn   outn sf   vss sg13_lv_nmos w=2.2u l=0.15u ng=2
+XMFt   sf   vbn  vss  vss sg13_lv_nmos w=12u l=1u    ng=3
 
 * loads
-XR1p   vdd  xp   vss  rppd w=2u l={r1_l} b=0
-XR1n   vdd  xn   vss  rppd w=2u l={r1_l} b=0
-XR2p   vdd  outp vss  rppd w=2u l={r2_l} b=0
-XR2n   vdd  outn vss  rppd w=2u l={r2_l} b=0
+XR1p   vdd  xp   vss  rppd w=2u l=4.8u b=0
+XR1n   vdd  xn   vss  rppd w=2u l=4.8u b=0
+XR2p   vdd  outp vss  rppd w=2u l=6.7u b=0
+XR2n   vdd  outn vss  rppd w=2u l=6.7u b=0
 
 * shaping capacitors, nmos in inversion at about 0.95 V
-XC1p   vss  xp   vss  vss sg13_lv_nmos w={c1_w} l=1u ng=2
-XC1n   vss  xn   vss  vss sg13_lv_nmos w={c1_w} l=1u ng=2
-XC2p   vss  outp vss  vss sg13_lv_nmos w={c2_w} l=1u ng=2
-XC2n   vss  outn vss  vss sg13_lv_nmos w={c2_w} l=1u ng=2
+XC1p   vss  xp   vss  vss sg13_lv_nmos w=10.6u l=1u ng=2
+XC1n   vss  xn   vss  vss sg13_lv_nmos w=10.6u l=1u ng=2
+XC2p   vss  outp vss  vss sg13_lv_nmos w=7.1u l=1u ng=2
+XC2n   vss  outn vss  vss sg13_lv_nmos w=7.1u l=1u ng=2
 
 Cw_xp   xp   vss 3f
 Cw_xn   xn   vss 3f

@@ -2,14 +2,15 @@
 # chain.tcl  Fixed poles of the chain around the shaping network
 # ------------------------------------------------------------------------------
 
-# These are first estimates at Cpd = 0.4 pF. Replace them with the poles
-# measured on the transistor blocks before the fit is used for sizing.
+# Measured on the transistor blocks at the typical corner, Cpd = 0.4 pF: the
+# RGC input pair from the rgc bench (natural frequency and current-gain peak),
+# the buffer from the ac bench stage fit. The RGC output node carries a
+# shaping capacitor, so its pole is fitted, not fixed.
 
 namespace eval chain {
     # name        kind  f0_ghz  q
     variable sections {
-        {rgc_input   pair  4.0     0.7}
-        {rgc_output  real  3.0}
-        {buffer      real  4.0}
+        {rgc_input   pair  3.3     0.75}
+        {buffer      real  15.8}
     }
 }

@@ -26,7 +26,7 @@ namespace eval polefit {
     # stage structures
     variable structures {
         A {{shaper1 pair} {shaper2 pair} {shaper3 pair} {gain real}}
-        B {{shaper1 pair} {shaper2 pair} {shaper2 real} {gain real} {gain real}}
+        B {{rgc real} {shaper1 pair} {shaper2 pair} {gain real} {gain real}}
     }
 
     # optimiser settings

@@ -2,8 +2,8 @@
 # polemeas.tcl  Stage poles from measured AC transfer functions
 # ------------------------------------------------------------------------------
 # A stage is taken as K / D(s) with D(0) = 1. 1/H is linear in the coefficients
-# of D, so they follow from a least-squares fit over a band, and the poles are
-# the roots of D. Frequencies are scaled to GHz to keep the normal equations
+# of D, so they follow from a least-squares fit over a band, each point weighted
+# by |H| so that the residual is relative, and the poles are the roots of D. Frequencies are scaled to GHz to keep the normal equations
 # well conditioned.
 
 namespace eval polemeas {
@@ -82,15 +82,19 @@ proc polemeas::denominator {frequencies re im order low high} {
         set inverse [cdiv {1.0 0.0} [list $hr $hi]]
         set w [expr {2.0 * acos(-1.0) * $f / $scale}]
 
+        # relative residuals, so the points far above the poles do not rule
+        set weight [cabs [list $hr $hi]]
+
         # (j w)^k split into its real and imaginary rows
         set rows_re {}
         set rows_im {}
-        set power {1.0 0.0}
+        set power [list $weight 0.0]
         for {set k 0} {$k < $size} {incr k} {
             lappend rows_re [lindex $power 0]
             lappend rows_im [lindex $power 1]
             set power [cmul $power [list 0.0 $w]]
         }
+        set inverse [list [expr {$weight * [lindex $inverse 0]}] [expr {$weight * [lindex $inverse 1]}]]
         foreach row [list $rows_re $rows_im] value $inverse {
             for {set a 0} {$a < $size} {incr a} {
                 lset right $a [expr {[lindex $right $a] + [lindex $row $a] * $value}]

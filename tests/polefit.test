@@ -279,10 +279,10 @@ test input-1.4 {chain file with a bad pair is refused} -setup {
     file delete $path
 } -returnCodes error -match glob -result {*Q above the limit*}
 
-test input-1.5 {project chain file reads as three sections} -body {
+test input-1.5 {project chain file reads as two sections} -body {
     set chain [polefit::read_chain [file join $polefit::root fit chain.tcl]]
     lmap entry $chain { lindex $entry 0 }
-} -result {rgc_input rgc_output buffer}
+} -result {rgc_input buffer}
 
 test input-1.6 {unknown structure is refused} -body {
     polefit::main {-structure C}

@@ -9,10 +9,10 @@ source [file join $root tcl polemeas.tcl]
 namespace eval acpost {
     # stage, the node before it, denominator order, fit band in Hz
     variable stages {
-        {rgc     iin     3 1e7 8e9}
-        {shaper1 rgc     2 1e7 5e9}
-        {shaper2 shaper1 2 1e7 5e9}
-        {gain    shaper2 2 1e7 8e9}
+        {rgc     iin     3 5e7 6e9}
+        {shaper1 rgc     2 1e7 4e9}
+        {shaper2 shaper1 2 1e7 4e9}
+        {gain    shaper2 2 1e7 4e9}
         {buffer  gain    1 1e7 8e9}
     }
 }
