@@ -8,7 +8,7 @@
 XM1   out g1  in  vss sg13_lv_nmos w=16u  l=0.13u ng=8  $ 230 uA, wide for low VGS and input gm
 XMS   in  vbn vss vss sg13_lv_nmos w=16u  l=1u    ng=4  $ 4 units, 200 uA
 XRD   vdd out vss     rppd         w=2u   l=7.5u  b=0   $ 1.0 kOhm
-XCSH  vss out vss vss sg13_lv_nmos w=4.8u l=1u  ng=2  $ shaping capacitor, 55 fF, real pole with R_D
+XCSH  vss out vss vss sg13_lv_nmos w=4u   l=1u    ng=2  $ shaping capacitor, 46 fF, real pole with R_D
 
 * ---------------------------------------------------------------- booster
 XC1   bg  in          cap_cmim     w=20u  l=20u         $ 0.6 pF, bottom plate on the low-impedance input

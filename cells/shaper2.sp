@@ -8,10 +8,13 @@
 
 .subckt shaper2 inp inn outp outn vbn vdd vss
 
-* input pair, 0.25 mA a side
-XMA1   xn   inp  sa   vss sg13_lv_nmos w=24u l=0.15u ng=4
-XMA2   xp   inn  sa   vss sg13_lv_nmos w=24u l=0.15u ng=4
-XMAt   sa   vbn  vss  vss sg13_lv_nmos w=40u l=1u    ng=10
+* input pair, 0.25 mA a side, degenerated for linearity and to hold the
+* stage gain near 1.5
+XMA1   xn   inp  sa1  vss sg13_lv_nmos w=24u l=0.15u ng=4
+XMA2   xp   inn  sa2  vss sg13_lv_nmos w=24u l=0.15u ng=4
+XRA    sa1  sa2  vss  rppd w=2u l=2u b=0
+XMAt1  sa1  vbn  vss  vss sg13_lv_nmos w=20u l=1u    ng=5
+XMAt2  sa2  vbn  vss  vss sg13_lv_nmos w=20u l=1u    ng=5
 
 * forward pair, 0.25 mA a side
 XMB1   outn   xp   sb   vss sg13_lv_nmos w=24u l=0.15u ng=4
@@ -19,8 +22,8 @@ XMB2   outp   xn   sb   vss sg13_lv_nmos w=24u l=0.15u ng=4
 XMBt   sb   vbn  vss  vss sg13_lv_nmos w=40u l=1u    ng=10
 
 * feedback pair, 75 uA a side; sets L0 and so Q
-XMF1   xp   outp   sf   vss sg13_lv_nmos w=2.0u l=0.15u ng=2
-XMF2   xn   outn   sf   vss sg13_lv_nmos w=2.0u l=0.15u ng=2
+XMF1   xp   outp   sf   vss sg13_lv_nmos w=5.6u l=0.15u ng=2
+XMF2   xn   outn   sf   vss sg13_lv_nmos w=5.6u l=0.15u ng=2
 XMFt   sf   vbn  vss  vss sg13_lv_nmos w=12u l=1u    ng=3
 
 * loads
@@ -30,10 +33,10 @@ XR2p   vdd  outp   vss  rppd w=2u l=6.7u b=0
 XR2n   vdd  outn   vss  rppd w=2u l=6.7u b=0
 
 * shaping capacitors, nmos in inversion at about 0.95 V
-XC1p   vss  xp   vss  vss sg13_lv_nmos w=9.2u l=1u ng=2
-XC1n   vss  xn   vss  vss sg13_lv_nmos w=9.2u l=1u ng=2
-XC2p   vss  outp   vss  vss sg13_lv_nmos w=6.0u l=1u ng=2
-XC2n   vss  outn   vss  vss sg13_lv_nmos w=6.0u l=1u ng=2
+XC1p   vss  xp   vss  vss sg13_lv_nmos w=17.3u l=1u ng=2
+XC1n   vss  xn   vss  vss sg13_lv_nmos w=17.3u l=1u ng=2
+XC2p   vss  outp   vss  vss sg13_lv_nmos w=11.3u l=1u ng=2
+XC2n   vss  outn   vss  vss sg13_lv_nmos w=11.3u l=1u ng=2
 
 Cw_xp   xp   vss 3f
 Cw_xn   xn   vss 3f
