@@ -10,11 +10,10 @@
 Vdd     vdd   0     {vdd}
 Xref    iref_n iref_p vdd iref_ptat
 
-* photodiode, 20 Ohm series resistance; the resistor is the photodiode's own
-* and stays noiseless in the figure
+* photodiode, 20 Ohm series resistance, whose noise is counted
 Ipd     0     pd    dc 0 ac 1
 Cpd     pd    0     {cpd}
-Rpd     pd    in    20 noisy=0
+Rpd     pd    in    20
 
 * front end and its load
 Xfe     in    outp  outn  iref_n iref_p vdd 0 frontend
