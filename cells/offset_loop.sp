@@ -42,7 +42,7 @@ XRm10  sm10 vss  vss  rhigh w=0.5u l=48u b=0
 XCref  vss  vref vss  vss sg13_lv_nmos w=20u l=8u ng=2
 
 * integrating capacitor, inversion at vint ~ 0.7 V
-XCint  vss  vint vss  vss sg13_lv_nmos w=60u l=8u ng=6
+XCint  vss  vint vss  vss sg13_lv_nmos w=30u l=8u ng=3
 
 * injection pair, degenerated for range and low injected noise
 XM5    injs vint si   vss sg13_lv_nmos w=4u  l=0.5u ng=1

@@ -903,6 +903,12 @@ proc polefit::main {argv} {
     }
     puts $text
     puts $report
+
+    # figures for the sign-off bench, one "name = value" line each
+    puts [format "ratio_error_corners = %.6f" [dict get $worst corners]]
+    puts [format "ratio_error_pm8 = %.6f" [dict get $worst pm8]]
+    puts [format "ratio_error_pm10 = %.6f" [dict get $worst pm10]]
+    puts [format "isi_pct_corners = %.4f" [dict get $worst isi_corners]]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

@@ -1,0 +1,62 @@
+# ------------------------------------------------------------------------------
+# Makefile  Skova-Shaper build, benches and checks
+# ------------------------------------------------------------------------------
+
+TCLSH    ?= tclsh
+SIGNOFF  ?= signoff
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES  := ac pulse noise eye offset power loop rgc
+TYPICAL  := build/typical
+
+.PHONY: all typical fit stimulus generated unit signoff test clean
+
+all: typical
+
+# ------------------------------------------------------------------ main job
+
+typical: fit
+	@mkdir -p $(TYPICAL)
+	@for bench in $(BENCHES); do \
+	    $(SIGNOFF) sim signoff/frontend.toml $$bench --corner tt \
+	        --out $(TYPICAL)/$$bench > $(TYPICAL)/$$bench.log 2>&1 \
+	        || { cat $(TYPICAL)/$$bench.log; exit 1; }; \
+	done
+	$(TCLSH) tcl/results.tcl $(addprefix $(TYPICAL)/,$(BENCHES))
+
+# ------------------------------------------------------------------ generated files
+
+fit:
+	$(TCLSH) tcl/polefit.tcl
+
+stimulus:
+	$(TCLSH) tcl/gen_stimulus.tcl
+
+# Regenerates every generated file into build/ and compares it with the
+# committed copy.
+generated:
+	@rm -rf build/generated && mkdir -p build/generated/fit build/generated/stimulus
+	$(TCLSH) tcl/polefit.tcl -out build/generated/fit > build/generated/fit.log
+	$(TCLSH) tcl/gen_stimulus.tcl build/generated/stimulus > build/generated/stimulus.log
+	diff -r fit/poles.txt build/generated/fit/poles.txt
+	diff -r fit/report.txt build/generated/fit/report.txt
+	diff -r benches/stimulus build/generated/stimulus
+	@echo "generated files match their generators"
+
+# ------------------------------------------------------------------ checks
+
+unit:
+	$(TCLSH) tests/all.tcl
+
+signoff:
+	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	@for config in $(CONFIGS); do \
+	    echo "== $(SIGNOFF) run $$config"; \
+	    $(SIGNOFF) run $$config || exit 1; \
+	done
+
+test: generated unit signoff
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf build
