@@ -8,7 +8,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES  := ac pulse noise eye offset power loop rgc
 TYPICAL  := build/typical
 
-.PHONY: all typical fit stimulus generated unit signoff test clean
+.PHONY: all typical fit stimulus generated unit signoff test clean plots
 
 all: typical
 
@@ -60,3 +60,11 @@ test: generated unit signoff
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------ figures
+
+# Draws the datasheet figures from the typical-corner runs of `make typical`.
+plots:
+	@mkdir -p build/plots
+	$(TCLSH) tcl/plot_data.tcl $(TYPICAL)/pulse/spec/pulse/tt $(TYPICAL)/eye/spec/eye/tt build/plots
+	gnuplot doc/plots.gp
