@@ -12,7 +12,7 @@
 
 * supply and bias references
 Vdd     vdd   0     {vdd}
-Xref    iref_n iref_p vdd iref_ptat
+Xref    iref_n iref_p vdd iref_law
 
 * photodiode at the pattern mean from time zero, so the offset loop starts
 * settled, plus the zero-mean pattern

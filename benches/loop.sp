@@ -12,7 +12,7 @@
 
 * supply and bias references
 Vdd     vdd   0     {vdd}
-Xref    iref_n iref_p vdd iref_ptat
+Xref    iref_n iref_p vdd iref_law
 
 * ------------------------------------------------------------------ broken loop
 Xbias   iref_n iref_p vbp vdd 0 bias

@@ -8,7 +8,7 @@
 
 * supply and bias references
 Vdd     vdd   0     {vdd}
-Xref    iref_n iref_p vdd iref_ptat
+Xref    iref_n iref_p vdd iref_law
 
 * dark photodiode
 Ipd     0     pd    dc 0

@@ -9,7 +9,7 @@
 
 * supply and bias references
 Vdd     vdd   0     {vdd}
-Xref    iref_n iref_p vdd iref_ptat
+Xref    iref_n iref_p vdd iref_law
 
 * photodiode at the RZ PRBS7 mean current
 Ipd     0     pd    dc 10.0787u

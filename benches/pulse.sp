@@ -9,7 +9,7 @@
 
 * supply and bias references
 Vdd     vdd   0     {vdd}
-Xref    iref_n iref_p vdd iref_ptat
+Xref    iref_n iref_p vdd iref_law
 
 * photodiode, 20 Ohm series resistance
 Xstim   0     pdi   stim_pulse

@@ -7,7 +7,7 @@ RGC booster loop bench
 .include $ROOT/benches/fixture.sp
 Vdd   vdd  0    {vdd}
 Vamm  vdd  vdda 0
-Xref  vbn  iref_p vdd iref_ptat
+Xref  vbn  iref_p vdd iref_law
 Xbias vbn  iref_p vbp vdd 0 bias
 
 * ---------------------------------------------------------------- photodiode and loads
@@ -85,7 +85,7 @@ ac dec 20 1k 100G
 let tv = -v(brk) / v(x1.g1)
 set vplot = $curplot
 
-* current injection; i(Vinj) flows from the gate towards C2
+* current injection, i(Vinj) flows from the gate towards C2
 alter @Vinj[acmag] = 0
 alter @Iinj2[acmag] = 1
 ac dec 20 1k 100G

@@ -12,8 +12,8 @@ XM0a   vsp  vbp  vdd  vdd sg13_lv_pmos w=0.64u l=2u ng=1
 XM0b   vsp  vbp  vdd  vdd sg13_lv_pmos w=0.64u l=2u ng=1
 XM0c   vsp  vbp  vdd  vdd sg13_lv_pmos w=0.64u l=2u ng=1
 
-* sense prefilter, 2 MHz; the 130 mV pulses would otherwise be rectified by
-* the pair and pull the integrator off the data mean
+* sense prefilter, 2 MHz. Without it the pair rectifies the 130 mV pulses
+* and pulls the integrator off the data mean.
 XRfp   sensep fp  vss  rhigh w=0.5u l=75u b=0
 XRfn   sensen fn  vss  rhigh w=0.5u l=75u b=0
 XCfp   vss  fp   vss  vss sg13_lv_nmos w=8u l=4u ng=2
@@ -23,8 +23,8 @@ XCfn   vss  fn   vss  vss sg13_lv_nmos w=8u l=4u ng=2
 XM1    dm   fp   vsp  vdd sg13_lv_pmos w=4u  l=4u  ng=1
 XM2    vint fn   vsp  vdd sg13_lv_pmos w=4u  l=4u  ng=1
 
-* degenerated mirror load; the 0.3 V across the rhigh legs lifts vint to about
-* 0.7 V, which keeps the injection pair and its sinks saturated
+* degenerated mirror load. The 0.3 V across the rhigh legs lifts vint to
+* about 0.65 V, so the injection pair and its sinks have headroom at tt.
 XM3    dm   dm   sm3  vss sg13_lv_nmos w=0.6u l=4u  ng=1
 XM4    vint dm   sm4  vss sg13_lv_nmos w=0.6u l=4u  ng=1
 XRm3   sm3  vss  vss  rhigh w=0.5u l=48u b=0

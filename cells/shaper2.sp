@@ -4,12 +4,12 @@
 * Two RC-loaded pairs in a loop closed by a feedback pair. With equal node time
 * constants tau the pair sits at w0 = sqrt(1 + L0)/tau and Q = sqrt(1 + L0)/2,
 * where L0 = gmF*R1 * gmB*R2, so w0 follows R*C of the loads and Q only the
-* gm*R products, which the PTAT-over-rppd bias holds.
+* gm*R products, which the bias law (inverse to the rppd sheet) holds.
 
 .subckt shaper2 inp inn outp outn vbn vdd vss
 
 * input pair, 0.25 mA a side, degenerated for linearity and to hold the
-* stage gain near 1.5
+* stage gain near 1.3
 XMA1   xn   inp  sa1  vss sg13_lv_nmos w=24u l=0.15u ng=4
 XMA2   xp   inn  sa2  vss sg13_lv_nmos w=24u l=0.15u ng=4
 XRA    sa1  sa2  vss  rppd w=2u l=2u b=0
@@ -21,7 +21,7 @@ XMB1   outn   xp   sb   vss sg13_lv_nmos w=24u l=0.15u ng=4
 XMB2   outp   xn   sb   vss sg13_lv_nmos w=24u l=0.15u ng=4
 XMBt   sb   vbn  vss  vss sg13_lv_nmos w=40u l=1u    ng=10
 
-* feedback pair, 75 uA a side; sets L0 and so Q
+* feedback pair, 75 uA a side, sets L0 and so Q
 XMF1   xp   outp   sf   vss sg13_lv_nmos w=5.6u l=0.15u ng=2
 XMF2   xn   outn   sf   vss sg13_lv_nmos w=5.6u l=0.15u ng=2
 XMFt   sf   vbn  vss  vss sg13_lv_nmos w=12u l=1u    ng=3

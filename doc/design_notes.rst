@@ -6,8 +6,9 @@ Skova-Shaper design notes
 ===================
 
 The levels below come from one operating-point run of the whole front end on
-its schematics (deck as in benches/offset.sp, dark photodiode, Cpd 0.3 pF),
-at each locked corner, outside CI. Margins are V_DS minus the model's
+its schematics (the circuit of benches/offset.sp, dark photodiode, Cpd
+0.3 pF, the bias law of benches/fixture.sp), at each locked corner, outside
+CI. Margins are V_DS minus the model's
 saturation voltage (vdss) of the named device.
 
 .. list-table::
@@ -20,70 +21,71 @@ saturation voltage (vdss) of the named device.
      - ff_cold
    * - RGC input ``in`` (V)
      - 0.418
-     - 0.344
-     - 0.352
-     - 0.485
+     - 0.335
+     - 0.359
+     - 0.474
    * - RGC output ``sig`` (V)
      - 0.979
-     - 0.975
-     - 0.886
-     - 1.082
+     - 0.951
+     - 0.906
+     - 1.058
    * - shaper1 internal node ``xp`` (V)
      - 0.992
-     - 0.983
-     - 0.904
-     - 1.089
+     - 0.963
+     - 0.921
+     - 1.067
    * - gain output ``gp`` (V)
      - 1.085
-     - 1.053
-     - 1.008
-     - 1.166
+     - 1.041
+     - 1.018
+     - 1.153
    * - output common mode (V)
      - 0.573
-     - 0.480
-     - 0.483
-     - 0.664
+     - 0.463
+     - 0.497
+     - 0.646
    * - RGC input sink margin (mV)
      - 170
-     - 163
-     - 51
-     - 292
+     - 145
+     - 68
+     - 273
    * - shaper1 input tail margin (mV)
      - 192
-     - 198
-     - 32
-     - 362
+     - 161
+     - 65
+     - 322
    * - shaper1 feedback tail margin (mV)
      - 161
-     - 169
-     - 2
-     - 331
+     - 133
+     - 34
+     - 292
    * - gain first tail margin (mV)
      - 190
-     - 192
-     - 33
-     - 356
+     - 157
+     - 63
+     - 318
    * - buffer sink margin (mV)
      - 326
-     - 298
-     - 183
-     - 471
+     - 273
+     - 206
+     - 444
    * - injection device margin (mV)
      - 38
-     - -17
-     - -63
-     - 146
+     - -59
+     - -36
+     - 107
 
 The headroom of the plan holds at ss_cold: every sink in the signal path is
-saturated with at least 160 mV, and the buffer output stays at 0.48 V. The
-PTAT bias raises every resistor drop by 19 % at 85 C, so ss_hot, not ss_cold,
-is the tightest corner, with the shaper tails at the edge of saturation. The
-offset-loop injection devices sit at the edge of saturation at both slow
-corners. The output common mode reaches 0.664 V at ff_cold, above the 0.6 V
-of the interface. These three points are open for the corner work.
+saturated with at least 130 mV, and the buffer output stays at 0.46 V. The
+bias current rises with temperature, so every resistor drop grows by 9.5 % at
+85 C, and ss_hot is the tightest corner for the shaper tails (34 mV at the
+feedback tail). The offset-loop injection devices sit at the edge of
+saturation at both slow corners. The output common mode reaches 0.646 V at
+ff_cold, above the 0.6 V of the interface. These points are open for the
+corner work.
 
-Every shaping capacitor is an nmos device whose gate sits between 0.89 V and
-1.17 V over the corners, at least 0.35 V above threshold, so all of them stay
+Every shaping capacitor is an nmos device whose gate sits between 0.90 V and
+1.16 V over the corners, at least 0.35 V above threshold, so all of them stay
 in strong inversion.
 
 2. Design failures and their fixes
@@ -169,16 +171,30 @@ Gate filter of the RGC sink raised the noise
   1 GHz integral. The filter was removed.
 
 Offset-loop DC gain below its budget
-  Lowering the chain gain for linearity left the loop's DC gain at 2.9 to
-  4.4, against 10 in the plan. Longer sense devices lowered it further. The
-  offset row still holds at 7.4 mV (3 sigma), and the item stays on the
+  Lowering the chain gain for linearity left the loop's DC gain at 3.2 to
+  6.7, against 10 in the plan. Longer sense devices lowered it further. The
+  offset row still holds at 7.1 mV (3 sigma), and the item stays on the
   pending list.
 
-Ratio row missed at ss_cold
-  The chain runs about 12 % slow at ss_cold, well beyond the 4.8 % of R*C_mos,
-  so r+ reaches 0.34 there. The cause is not isolated yet.
+Ratio row missed at ss_cold with a PTAT bias
+  With fully PTAT references the current at -40 C is 22 % low, the chain ran
+  about 12 % slow at ss_cold and r+ reached 0.34 (ratio error 0.091). A
+  temperature-constant current moved the miss to ff_cold (0.082). The
+  reference law is now the mean of the two, which gives 0.053 at ss_cold and
+  0.066 at ff_cold.
 
-3. Tool notes
+3. Schematic conventions
+========================
+
+Every MOS is placed through the kit's sg13_lv wrapper, which computes the
+junction areas and perimeters (as, ad, ps, pd) from w, ng, z1 and z2 when they
+are left at zero, so no device is simulated without junctions. Wiring is
+estimated with Cw capacitors of 2 to 15 fF on the block nodes and 6 fF for
+each connection between blocks, which the drawn core will replace with
+extracted capacitance. Resistors are rppd or rhigh and capacitors cap_cmim or
+nmos devices in inversion everywhere inside the front end.
+
+4. Tool notes
 =============
 
 ngspice's ``meas tran ... avg v(a,b)`` does not accept a differential node

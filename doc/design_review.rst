@@ -34,13 +34,13 @@ The first review's findings are listed in the following table.
        over the locked corners' time-constant factors. Shaping capacitors are
        nmos devices in inversion, so R*C moves with the oxide and not with the
        cmim corner.
-     - fit bench (row fit_ratio_error), pulse bench at every corner. Open at
-       ss_cold, see section 4.
+     - fit bench (row fit_ratio_error), pulse bench at every corner (worst
+       0.066 at ff_cold).
    * - R2
      - The block gain minima multiply to 61 dBOhm, below the 62 dBOhm limit.
      - serious
      - Minima raised. The stage gains as built are listed in the README.
-     - ac bench at every corner, Cpd 0.2 and 0.4 pF (worst 64.8 dBOhm at
+     - ac bench at every corner, Cpd 0.2 and 0.4 pF (worst 67.0 dBOhm at
        ff_cold).
    * - R3
      - The buffer output falls below its sinks' saturation at ss_cold, and an
@@ -93,8 +93,8 @@ The first review's findings are listed in the following table.
      - The offset relies on a DC loop gain the plan did not budget.
      - minor
      - DC loop gain of at least 10 budgeted, pmos sense pair of large area.
-     - offset bench, 30 samples. The DC loop gain reached is 2.9 to 4.4
-       (pending row offset_loop_dc_gain); the offset row holds.
+     - offset bench, 30 samples. The DC loop gain reached is 3.2 to 6.7
+       (pending row offset_loop_dc_gain), and the offset row holds.
    * - R12
      - The noise figure and its budget disagree.
      - minor
@@ -151,16 +151,20 @@ table.
        shaper. With constant references a gm-set pole moves about 12 % at
        ff_cold.
      - moderate
-     - The iref pins are specified as PTAT over an on-chip rppd (constant
-       gm*R), 50 uA at 27 C with a +-5 % tolerance. Every bench uses that
-       law through one fixture, and the shapers set Q and the pole frequency
-       through gm*R products.
+     - The iref pins are specified as 50 uA at 27 C, rising 1670 ppm/K (the
+       mean of a PTAT and a constant reference) and inverse to the rppd
+       sheet, within +-5 %. Every bench uses that law through one fixture.
+       The shapers set Q through gm*R products, and the slope was chosen
+       on the pulse bench: a full PTAT slope left ss_cold at a ratio error
+       of 0.091, a constant current left ff_cold at 0.082, and the half
+       slope gives 0.053 and 0.066.
      - Every bench. The tolerance sweep is not run yet (pending row
        iref_tolerance).
 
 4. Status
 =========
 
-Figures above come from the schematic sign-off run named in the README. The
-ratio row misses at ss_cold (0.091 against 0.08), so R1 stays open for the
-corner work. Every other locked row that has a bench is met on the schematic.
+Figures above come from the schematic sign-off run named in the README. Every
+locked row that has a bench is met on the schematic at the four corners. R1
+is covered on the schematic only; its extracted form waits for the drawn core
+(S1), and R8 for the crossing runs.

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root tcl post common.tcl]
 source [file join $root tcl wave.tcl]
 source [file join $root tcl polemeas.tcl]
 
@@ -17,20 +18,9 @@ namespace eval acpost {
     }
 }
 
-proc acpost::folder {} {
-    global argv env
-    if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
-        return $env(SIGNOFF_DIR)
-    }
-    if {[llength $argv] > 0} {
-        return [lindex $argv 0]
-    }
-    error "no run folder (set SIGNOFF_DIR or give it as the argument)"
-}
-
 proc acpost::main {} {
     variable stages
-    set data [wave::read [file join [folder] ac_stages.dat] frequency]
+    set data [wave::read [file join [post::folder] ac_stages.dat] frequency]
     set frequencies [wave::x $data]
     set figures {}
     foreach stage $stages {
@@ -59,10 +49,4 @@ proc acpost::main {} {
     return $figures
 }
 
-if {[catch {acpost::main} figures]} {
-    puts stderr "post/ac: $figures"
-    exit 1
-}
-foreach {name value} $figures {
-    puts [format "%s = %.6g" $name $value]
-}
+post::report ac acpost::main

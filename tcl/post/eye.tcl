@@ -3,23 +3,13 @@
 # ------------------------------------------------------------------------------
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root tcl post common.tcl]
 source [file join $root tcl pulse.tcl]
 source [file join $root tcl eye.tcl]
 source [file join $root tcl stimulus.tcl]
 
-proc run_folder {} {
-    global argv env
-    if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
-        return $env(SIGNOFF_DIR)
-    }
-    if {[llength $argv] > 0} {
-        return [lindex $argv 0]
-    }
-    error "no run folder (set SIGNOFF_DIR or give it as the argument)"
-}
-
 proc main {} {
-    set path    [file join [run_folder] eye.dat]
+    set path    [file join [post::folder] eye.dat]
     set bit     $target::bit_s
     set pattern [stimulus::eye_pattern]
     set bits    [dict get $pattern bits]
@@ -64,10 +54,4 @@ proc main {} {
         int_drift_mv [expr {($high - $low) * 1e3}]]
 }
 
-if {[catch {main} figures]} {
-    puts stderr "post/eye: $figures"
-    exit 1
-}
-foreach {name value} $figures {
-    puts [format "%s = %.8g" $name $value]
-}
+post::report eye main

@@ -3,22 +3,12 @@
 # ------------------------------------------------------------------------------
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root tcl post common.tcl]
 source [file join $root tcl wave.tcl]
 source [file join $root tcl loopgain.tcl]
 
-proc run_folder {} {
-    global argv env
-    if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
-        return $env(SIGNOFF_DIR)
-    }
-    if {[llength $argv] > 0} {
-        return [lindex $argv 0]
-    }
-    error "no run folder (set SIGNOFF_DIR or give it as the argument)"
-}
-
 proc main {} {
-    set folder [run_folder]
+    set folder [post::folder]
 
     # loop gain
     set data [wave::read [file join $folder loop_gain.dat] frequency]
@@ -49,10 +39,4 @@ proc main {} {
     return $figures
 }
 
-if {[catch {main} figures]} {
-    puts stderr "post/loop: $figures"
-    exit 1
-}
-foreach {name value} $figures {
-    puts [format "%s = %.8g" $name $value]
-}
+post::report loop main

@@ -3,22 +3,12 @@
 # ------------------------------------------------------------------------------
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root tcl post common.tcl]
 source [file join $root tcl pulse.tcl]
 source [file join $root tcl stimulus.tcl]
 
-proc run_folder {} {
-    global argv env
-    if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
-        return $env(SIGNOFF_DIR)
-    }
-    if {[llength $argv] > 0} {
-        return [lindex $argv 0]
-    }
-    error "no run folder (set SIGNOFF_DIR or give it as the argument)"
-}
-
 proc main {} {
-    set folder  [run_folder]
+    set folder  [post::folder]
     set bit     $target::bit_s
     set figures {}
     set results {}
@@ -68,10 +58,4 @@ proc main {} {
     return $figures
 }
 
-if {[catch {main} figures]} {
-    puts stderr "post/pulse: $figures"
-    exit 1
-}
-foreach {name value} $figures {
-    puts [format "%s = %.8g" $name $value]
-}
+post::report pulse main

@@ -3,22 +3,12 @@
 # ------------------------------------------------------------------------------
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root tcl post common.tcl]
 source [file join $root tcl wave.tcl]
 source [file join $root tcl loopgain.tcl]
 
-proc run_folder {} {
-    global argv env
-    if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
-        return $env(SIGNOFF_DIR)
-    }
-    if {[llength $argv] > 0} {
-        return [lindex $argv 0]
-    }
-    error "no run folder (set SIGNOFF_DIR or give it as the argument)"
-}
-
 proc main {} {
-    set data [wave::read [file join [run_folder] rgc_loop.dat] frequency]
+    set data [wave::read [file join [post::folder] rgc_loop.dat] frequency]
     lassign [wave::complex $data] re im
     set loop [loopgain::measure [wave::x $data] $re $im]
     set crossings [dict get $loop crossings]
@@ -44,10 +34,4 @@ proc main {} {
     return $figures
 }
 
-if {[catch {main} figures]} {
-    puts stderr "post/rgc: $figures"
-    exit 1
-}
-foreach {name value} $figures {
-    puts [format "%s = %.8g" $name $value]
-}
+post::report rgc main

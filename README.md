@@ -50,46 +50,48 @@ following table.
 | iref_p | input | reference current for the pmos source line, drawn from vdd |
 | vdd, vss | supply | 1.14 to 1.26 V |
 
-Both reference currents must follow a PTAT law over an on-chip rppd resistor,
-I = 50 uA × (T / 300.15 K) × (R_rppd,typ / R_rppd), within ±5 %, as a bandgap
-core over rppd gives. The law keeps gm*R of every pair nearly constant over
-temperature and the resistor corner. Every bench applies it through
-benches/fixture.sp. The limiting amplifier must place its threshold at the zero
+Both reference currents must follow one law, 50 uA at 27 C, rising by
+1670 ppm/K and inverse to the rppd sheet resistance, within ±5 %:
+I = 50 uA × (1 + 0.5 (T / 300.15 K − 1)) × (R_rppd,typ / R_rppd). It is the
+mean of a PTAT and a temperature-constant reference current, each set over an
+on-chip rppd, as a bandgap provides. The inverse sheet keeps gm*R of every
+pair constant over the resistor corner, and the half-PTAT slope centres the
+shaping poles between the cold slow and the cold fast corner. Every bench
+applies the law through benches/fixture.sp. The limiting amplifier must place its threshold at the zero
 level plus 0.25·h(t_s), because the offset loop holds the output mean, not the
 zero level, at 0 V.
 
 ## 3. Results
 
 The following table gives every locked row as measured by
-`signoff run signoff/frontend.toml` on the schematics (no layout is drawn yet),
-at tt, ss_hot, ss_cold and ff_cold, on 2026-12-22 from the commit that adds
-this table. All figures are from the schematic. Rows marked open stand in
-signoff/pending.
+`signoff run signoff/frontend.toml`, run by `.ci/run` (`make test`) on a clean
+clone on 2026-12-22, at tt, ss_hot, ss_cold and ff_cold. No layout is drawn
+yet, so every figure is from the schematic. The verdict of that run was
+SIGNOFF OPEN: every failure stands in signoff/pending, and nothing is signed
+off yet.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| transimpedance | ≥ 62 dBΩ | 64.8 dBΩ | ff_cold, Cpd 0.4 pF | met |
-| ratio_spread | ≤ 0.03 | 0.012 | ss_hot | met |
-| ratio_error | ≤ 0.08 | 0.091 | ss_cold | open (0.037 to 0.043 elsewhere) |
-| isi | ≤ 8 % | 2.95 % | ss_hot | met |
-| noise | ≤ 700 nA | 501 nA | ss_hot, Cpd 0.4 pF | met |
-| noise_stretch | ≤ 450 nA | 501 nA | ss_hot, Cpd 0.4 pF | missed (stretch, 424 nA at best) |
-| offset | ±10 mV, mean ± 3σ | -7.1 mV | tt, 30 samples | met |
-| eye | ≥ 70 % | 97.3 % | ss_hot, Cpd 0.4 pF | met |
-| power | ≤ 11 mW | 6.90 mW | tt | met |
-| function_typical | 0 errors | 0 | tt | met |
-| function | 0 errors | 0 | every corner | met |
-| loop_stability | ≥ 60° | 101.8° | ss_cold | met |
-| loop_corner | ≤ 1000 kHz | 27.3 kHz | ss_hot | met |
-| input_stability | ≥ 45° | 75.2° | ss_cold, Cpd 0.2 pF | met |
-| model_agreement | ≤ 0.03 | not measured | | open, no model yet |
+| Row | Limit | Worst | Where | Range over the runs | Status |
+|---|---|---|---|---|---|
+| transimpedance | ≥ 62 dBΩ | 67.0 dBΩ | ff_cold, Cpd 0.4 pF | 67.0 to 70.1 dBΩ | met |
+| ratio_spread | ≤ 0.03 | 0.016 | ss_hot | 0.006 to 0.016 | met |
+| ratio_error | ≤ 0.08 | 0.066 | ff_cold | 0.041 to 0.066 | met |
+| isi | ≤ 8 % | 3.78 % | ss_cold | 2.59 to 3.78 % | met |
+| noise | ≤ 700 nA | 516 nA | ss_hot, Cpd 0.4 pF | 402 to 516 nA | met |
+| noise_stretch | ≤ 450 nA | 516 nA | ss_hot, Cpd 0.4 pF | 402 to 516 nA | missed (stretch) |
+| offset | ±10 mV, mean ± 3σ | -7.1 mV | tt, 30 samples | -7.1 to 6.7 mV | met |
+| eye | ≥ 70 % | 96.7 % | ss_cold, Cpd 0.4 pF | 96.7 to 97.9 % | met |
+| power | ≤ 11 mW | 6.90 mW | tt | | met |
+| function_typical | 0 errors | 0 | tt | | met |
+| function | 0 errors | 0 | every corner | | met |
+| loop_stability | ≥ 60° | 97.1° | ss_cold | 97.1 to 107.8° | met |
+| loop_corner | ≤ 1000 kHz | 38.7 kHz | ff_cold | 21.3 to 38.7 kHz | met |
+| input_stability | ≥ 45° | 74.0° | ss_cold, Cpd 0.2 pF | 74.0 to 85.1° | met |
+| model_agreement | ≤ 0.03 | not measured | | | open, no model yet |
 
-The project adds three rows of its own: the pole fit's worst ratio error over
-the corner factors (0.060, at most 0.08), and the offset-loop integrator drift
-over the measured pulse and eye windows (at most 1 mV, 0.17 mV worst). The
-verdict of that run was SIGNOFF FAIL, because the drift row of the pulse bench
-was read with the wrong unit check; the configuration now declares it, and the
-CI run gives the verdict of record.
+The project adds three rows of its own, all met in the same run: the pole
+fit's worst ratio error over the corner factors (0.060, at most 0.08), and the
+offset-loop integrator drift over the measured pulse window (0.020 mV) and eye
+window (0.26 mV), each at most 1 mV.
 
 The eye at the typical corner is shown in the figure below.
 
