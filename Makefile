@@ -37,8 +37,8 @@ generated:
 	@rm -rf build/generated && mkdir -p build/generated/fit build/generated/stimulus
 	$(TCLSH) tcl/polefit.tcl -out build/generated/fit > build/generated/fit.log
 	$(TCLSH) tcl/gen_stimulus.tcl build/generated/stimulus > build/generated/stimulus.log
-	diff -r fit/poles.txt build/generated/fit/poles.txt
-	diff -r fit/report.txt build/generated/fit/report.txt
+	diff fit/poles.txt build/generated/fit/poles.txt
+	diff fit/report.txt build/generated/fit/report.txt
 	diff -r benches/stimulus build/generated/stimulus
 	@echo "generated files match their generators"
 

@@ -3,8 +3,8 @@
 # ------------------------------------------------------------------------------
 # A stage is taken as K / D(s) with D(0) = 1. 1/H is linear in the coefficients
 # of D, so they follow from a least-squares fit over a band, each point weighted
-# by |H| so that the residual is relative, and the poles are the roots of D. Frequencies are scaled to GHz to keep the normal equations
-# well conditioned.
+# by |H| so that the residual is relative, and the poles are the roots of D.
+# Frequencies are scaled to GHz to keep the normal equations well conditioned.
 
 namespace eval polemeas {
     variable scale [expr {2.0 * acos(-1.0) * 1e9}]
