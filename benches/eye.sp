@@ -12,6 +12,7 @@
 
 * supply and bias references
 Vdd     vdd   0     {vdd}
+Vpdk    pdk   0     {vdd}
 Xref    iref_n iref_p vdd iref_law
 
 * photodiode at the pattern mean from time zero, so the offset loop starts
@@ -19,11 +20,11 @@ Xref    iref_n iref_p vdd iref_law
 Ipd     0     pdi   dc 10.0787401575u
 Xstim   0     pdi   stim_prbs7
 Vpd     pdi   pd    0
-Cpd     pd    0     {cpd}
+Cpd     pd    pdk   {cpd}
 Rpd     pd    in    20
 
 * front end and its load
-Xfe     in    outp  outn  iref_n iref_p vdd 0 frontend
+Xfe     in    pdk   outp  outn  iref_n iref_p vdd 0 frontend
 Cloadp  outp  0     50f
 Cloadn  outn  0     50f
 

@@ -10,22 +10,22 @@
 .include $ROOT/benches/fixture.sp
 .include $ROOT/cells/frontend.sp
 
-* supply and bias references
+* supply; each copy of the chain has its own bias reference
 Vdd     vdd   0     {vdd}
-Xref    iref_n iref_p vdd iref_law
+Vpdk    pdk   0     {vdd}
 
 * ------------------------------------------------------------------ broken loop
-Xbias   iref_n iref_p vbp vdd 0 bias
-Ipdb    0     pdb   dc 0
-Cpdb    pdb   0     0.3p
+Xrefb   irefbn irefbp vdd iref_law
+Xbias   irefbn irefbp vbp vdd 0 bias
+Ipdb    0     pdbi  dc 0 ac 0
+Vpdb    pdbi  pdb   0
+Cpdb    pdb   pdk   0.3p
 Rpdb    pdb   in    20
-Xsig    in    sig   iref_n vbp vdd 0 rgc
-Xrep    inr   rep   iref_n vbp vdd 0 rgc
-XCdum   inr   0     cap_cmim w=14.1u l=14.1u
-Xsh1    sig   rep   s1p   s1n  iref_n vdd 0 shaper1
-Xsh2    s1p   s1n   s2p   s2n  iref_n vdd 0 shaper2
-Xgain   s2p   s2n   gp    gn   iref_n vdd 0 gain
-Xbuf    gp    gn    outp  outn iref_n vdd 0 buffer
+Xrgc    in    sig   rep   pdk   irefbn vbp vdd 0 rgc_pair
+Xsh1    sig   rep   s1p   s1n   irefbn vdd 0 shaper1
+Xsh2    s1p   s1n   s2p   s2n   irefbn vdd 0 shaper2
+Xgain   s2p   s2n   gp    gn    irefbn vdd 0 gain
+Xbuf    gp    gn    outp  outn  irefbn vdd 0 buffer
 Cloadp  outp  0     50f
 Cloadn  outn  0     50f
 Lbrkp   outp  sensep 1k
@@ -34,14 +34,25 @@ Cinjp   injp  sensep 1
 Cinjn   injn  sensen 1
 Vinjp   injp  0     dc 0 ac 0.5
 Vinjn   injn  0     dc 0 ac -0.5
-Xloop   sensep sensen in inr iref_n vbp vdd 0 offset_loop
+Xloop   sensep sensen sig rep irefbn vbp vdd 0 offset_loop
+
+* wiring between blocks, as in the top cell
+Cw_sig  sig   0     6f
+Cw_rep  rep   0     6f
+Cw_s1p  s1p   0     6f
+Cw_s1n  s1n   0     6f
+Cw_s2p  s2p   0     6f
+Cw_s2n  s2n   0     6f
+Cw_gp   gp    0     6f
+Cw_gn   gn    0     6f
 
 * ------------------------------------------------------------------ closed loop
 Ipd     0     pdi   dc 0 ac 1
 Vpd     pdi   pd    0
-Cpd     pd    0     0.3p
+Cpd     pd    pdk   0.3p
 Rpd     pd    inc   20
-Xfe     inc   outcp outcn iref_n iref_p vdd 0 frontend
+Xref    iref_n iref_p vdd iref_law
+Xfe     inc   pdk   outcp outcn iref_n iref_p vdd 0 frontend
 Cloadcp outcp 0     50f
 Cloadcn outcn 0     50f
 
@@ -49,6 +60,18 @@ Cloadcn outcn 0     50f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* transimpedance of the broken copy, to compare with the ac bench
+alter @Vinjp[acmag] = 0
+alter @Vinjn[acmag] = 0
+alter @Ipdb[acmag] = 1
+ac lin 1 30e6 30e6
+let zt_broken = mag(v(outp) - v(outn)) / mag(i(Vpdb))
+let zt_broken_dbohm = 20 * log10(zt_broken)
+print zt_broken_dbohm
+alter @Ipdb[acmag] = 0
+alter @Vinjp[acmag] = 0.5
+alter @Vinjn[acmag] = -0.5
+
 ac dec 20 10 1e9
 let t  = -(v(outp) - v(outn)) / (v(sensep) - v(sensen))
 let zt = (v(outcp) - v(outcn)) / i(Vpd)

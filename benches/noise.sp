@@ -8,15 +8,16 @@
 
 * supply and bias references
 Vdd     vdd   0     {vdd}
+Vpdk    pdk   0     {vdd}
 Xref    iref_n iref_p vdd iref_law
 
 * photodiode, 20 Ohm series resistance, whose noise is counted
 Ipd     0     pd    dc 0 ac 1
-Cpd     pd    0     {cpd}
+Cpd     pd    pdk   {cpd}
 Rpd     pd    in    20
 
 * front end and its load
-Xfe     in    outp  outn  iref_n iref_p vdd 0 frontend
+Xfe     in    pdk   outp  outn  iref_n iref_p vdd 0 frontend
 Cloadp  outp  0     50f
 Cloadn  outn  0     50f
 

@@ -9,16 +9,17 @@
 
 * supply and bias references
 Vdd     vdd   0     {vdd}
+Vpdk    pdk   0     {vdd}
 Xref    iref_n iref_p vdd iref_law
 
 * photodiode, 20 Ohm series resistance
 Xstim   0     pdi   stim_pulse
 Vpd     pdi   pd    0
-Cpd     pd    0     0.2p
+Cpd     pd    pdk   0.2p
 Rpd     pd    in    20
 
 * front end and its load
-Xfe     in    outp  outn  iref_n iref_p vdd 0 frontend
+Xfe     in    pdk   outp  outn  iref_n iref_p vdd 0 frontend
 Cloadp  outp  0     50f
 Cloadn  outn  0     50f
 

@@ -2,30 +2,33 @@ RGC booster loop bench
 * ------------------------------------------------------------------------------
 * rgc.sp  RGC booster loop gain, operating point and transimpedance
 * ------------------------------------------------------------------------------
+* The loop gain is taken without cutting any wire, so the same deck runs on the
+* extracted cell. Reducing the network to the input node and M1's gate gives
+* v(in) = Ha v(g1) for a current driven into the gate and v(g1) = Hb v(in) for
+* one driven into the input, and the loop gain is T = -Ha Hb.
 
 * ---------------------------------------------------------------- supply and bias
 .include $ROOT/benches/fixture.sp
 Vdd   vdd  0    {vdd}
+Vpdk  pdk  0    {vdd}
 Vamm  vdd  vdda 0
 Xref  vbn  iref_p vdd iref_law
 Xbias vbn  iref_p vbp vdd 0 bias
 
 * ---------------------------------------------------------------- photodiode and loads
+* The offset loop sinks about 30 uA from each output, and shaper1 loads them.
 Ipd   0    pd   dc 0 ac 1
-Cpd   pd   0    {cpd}
+Cpd   pd   pdk  {cpd}
 Rpd   pd   in   20
-Iinj  in   0    dc 30u
-Cload out  0    40f
+Isig  sig  0    dc 30u
+Irep  rep  0    dc 30u
+Csig  sig  0    40f
+Crep  rep  0    40f
 
-X1    in out vbn vbp vdda 0 rgc
+X1    in sig rep pdk vbn vbp vdda 0 rgc_pair
 
-* ---------------------------------------------------------------- loop break
-* The booster reaches M1's gate only through C2, which carries no DC. The loop
-* is cut by shrinking C2 inside the cell and restoring it here as Cext, so the
-* operating point is untouched and Tian's double injection sits at the gate.
-Cext  x1.bd brk 1e-21
-Vinj  x1.g1 brk dc 0 ac 0
-Iinj2 0    x1.g1 dc 0 ac 0
+* gate injection, off until the loop-gain run
+Igate 0    x1.g1s dc 0 ac 0
 
 .control
 set num_threads=1
@@ -36,21 +39,15 @@ option numdgt=6
 * ---------------------------------------------------------------- operating point
 op
 let vin_dc   = v(in)
-let vout_dc  = v(out)
-let vdsat    = @n.x1.xms.nsg13_lv_nmos[vdss]
-let margin   = 1000 * (v(in) - vdsat)
+let vout_dc  = v(sig)
 let current  = 1000 * i(vamm)
-let c2_value = 0
-let c2_value = @c.x1.xc2.c1[capacitance]
-set c2_value = "$&c2_value"
 echo "vin_dc = $&vin_dc"
 echo "vout_dc = $&vout_dc"
-echo "sink_vds_margin_mv = $&margin"
 echo "rgc_current_ma = $&current"
 
 * ---------------------------------------------------------------- transimpedance
 ac dec 20 1k 100G
-let zt_mag  = vm(out)
+let zt_mag  = vm(sig)
 let zt_find = -1
 let bw_find = -1
 meas ac zt_find find zt_mag at=30e6
@@ -71,28 +68,14 @@ else
 end
 
 * ---------------------------------------------------------------- loop gain
-if $c2_value <= 0
-  echo "ERROR: coupling capacitor C2 not found in the cell"
-end
-alter @c.x1.xc2.c1[w] = 1e-3
-alter @c.x1.xc2.c1[l] = 1e-3
-alter Cext = $c2_value
+* Hb from the input drive of the run above, Ha from a gate drive
+let hb = v(x1.g1s) / v(in)
+set hbplot = $curplot
 alter @Ipd[acmag] = 0
-
-* voltage injection
-alter @Vinj[acmag] = 1
+alter @Igate[acmag] = 1
 ac dec 20 1k 100G
-let tv = -v(brk) / v(x1.g1)
-set vplot = $curplot
-
-* current injection, i(Vinj) flows from the gate towards C2
-alter @Vinj[acmag] = 0
-alter @Iinj2[acmag] = 1
-ac dec 20 1k 100G
-let ret = -i(Vinj)
-let ti  = -ret / (ret + 1)
-
-let T = ({$vplot}.tv * ti - 1) / ({$vplot}.tv + ti + 2)
+let ha = v(in) / v(x1.g1s)
+let T = -ha * {$hbplot}.hb
 wrdata rgc_loop.dat T
 .endc
 

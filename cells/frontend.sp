@@ -2,17 +2,13 @@
 * frontend.sp  Skova-Shaper receiver front end, top level
 * ------------------------------------------------------------------------------
 
-.subckt frontend in outp outn iref_n iref_p vdd vss
+.subckt frontend in pdref outp outn iref_n iref_p vdd vss
 
 * bias lines
 Xbias   iref_n iref_p vbp vdd vss bias
 
-* input stage, signal and replica arms
-Xsig    in   sig  iref_n vbp vdd vss rgc
-Xrep    inr  rep  iref_n vbp vdd vss rgc
-
-* replica photodiode dummy, 0.3 pF
-XCdum   inr  vss  cap_cmim w=14.1u l=14.1u
+* input stage, signal and replica arms with the photodiode dummy
+Xrgc    in   sig  rep  pdref iref_n vbp vdd vss rgc_pair
 
 * shaping network, gain and output buffer
 Xsh1    sig  rep  s1p  s1n  iref_n vdd vss shaper1
@@ -20,8 +16,8 @@ Xsh2    s1p  s1n  s2p  s2n  iref_n vdd vss shaper2
 Xgain   s2p  s2n  gp   gn   iref_n vdd vss gain
 Xbuf    gp   gn   outp outn iref_n vdd vss buffer
 
-* offset loop, senses the outputs and sinks from both inputs
-Xloop   outp outn in   inr  iref_n vbp vdd vss offset_loop
+* offset loop, senses the outputs and sinks from both RGC outputs
+Xloop   outp outn sig  rep  iref_n vbp vdd vss offset_loop
 
 * wiring between blocks, about 50 um each
 Cw_sig  sig  vss 6f

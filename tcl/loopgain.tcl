@@ -43,7 +43,6 @@ proc loopgain::phase {re im} {
 # margin unity, each crossing a dict of frequency phase margin rising.
 proc loopgain::measure {frequencies re im} {
     check $frequencies $re $im
-    set phases [phase $re $im]
     set logs [lmap x $re y $im {
         set magnitude [expr {hypot($x, $y)}]
         if {$magnitude <= 0} {
@@ -51,6 +50,15 @@ proc loopgain::measure {frequencies re im} {
         }
         expr {log($magnitude)}
     }]
+
+    # The unwrapped phase is anchored where |T| peaks. A band-pass loop starts
+    # near +-180 degrees at its lowest frequencies, where either branch is
+    # equally likely, while the peak of a negative-feedback loop lies within
+    # 180 degrees of zero.
+    set phases [phase $re $im]
+    set top [lsearch -exact -real $logs [tcl::mathfunc::max {*}$logs]]
+    set turns [expr {round([lindex $phases $top] / 360.0)}]
+    set phases [lmap p $phases {expr {$p - 360.0 * $turns}}]
 
     set crossings {}
     for {set i 0} {$i < [llength $frequencies] - 1} {incr i} {

@@ -105,6 +105,30 @@ test loopgain-2.1 {both crossings, margin at the last} -body {
         [expr {$high / 2 / $::pi / 1e6}] 1.0 [expr {180.0 + [bandpass_phase $high]}] 0.02 0 0
 }}]
 
+# T = A x^2/(1 + x)^2 (s/wa - 1)/(s/wa + 1)/(1 + s/wh)^2, x = s/wl: the phase
+# falls from 360 degrees below wa to 0 at the peak, the way the RGC loop's
+# phase runs below its coupling corners
+set wa [expr {$wl / 10}]
+proc coupled {w} {
+    set x [expr {$w / $::wl}]
+    set high [list 1.0 [expr {$w / $::wh}]]
+    set zero [list 1.0 $x]
+    set allpass [synthetic::cdiv [list -1.0 [expr {$w / $::wa}]] [list 1.0 [expr {$w / $::wa}]]]
+    set t [synthetic::cdiv [list [expr {-3.0 * $x * $x}] 0.0] [synthetic::cmul $zero $zero]]
+    synthetic::cdiv [synthetic::cmul $t $allpass] [synthetic::cmul $high $high]
+}
+
+proc coupled_phase {w} {
+    expr {360.0 - (2 * atan($w / $::wl) + 2 * atan($w / $::wa) + 2 * atan($w / $::wh)) * $::degrees}
+}
+
+test loopgain-2.5 {band-pass loop whose phase starts a turn away} -body {
+    dict get [loopgain::measure {*}[sweep coupled 1e3 1e11]] margin
+} -match near -result [apply {{} {
+    set high [solve {magnitude_minus_one coupled} $::wl [expr {2 * $::pi * 1e11}]]
+    list [expr {180.0 + [coupled_phase $high]}] 0.02
+}}]
+
 test loopgain-2.2 {peak gain of the band-pass loop} -body {
     dict get [loopgain::measure {*}[sweep $bandpass 1e4 1e11]] peak_gain
 } -match near -result {3.0 0.01}
