@@ -28,7 +28,7 @@ set num_threads=1
 ac lin 1 30e6 30e6
 let zt_ohm = mag(v(outp) - v(outn))
 
-noise v(outp,outn) Ipd dec 20 1e4 1e9
+noise v(outp,outn) Ipd dec 100 1e4 1e9
 setplot noise2
 let in_rms_na  = inoise_total * 1e9
 let out_over_zt_na = onoise_total / ac1.zt_ohm * 1e9

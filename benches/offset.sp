@@ -1,6 +1,6 @@
 * Skova-Shaper output offset, one mismatch sample a run
 * ------------------------------------------------------------------------------
-* offset.sp  Differential output at zero photocurrent
+* offset.sp  Differential output offset, dark and at the data mean
 * ------------------------------------------------------------------------------
 
 .include $ROOT/benches/fixture.sp
@@ -11,7 +11,7 @@ Vdd     vdd   0     {vdd}
 Vpdk    pdk   0     {vdd}
 Xref    iref_n iref_p vdd iref_law
 
-* dark photodiode
+* dark photodiode, then the RZ PRBS7 mean photocurrent
 Ipd     0     pd    dc 0
 Cpd     pd    pdk   0.3p
 Rpd     pd    in    20
@@ -33,5 +33,12 @@ meas tran vint_v avg vint_diff from=150n to=200n
 let vos_mv  = vos_v * 1e3
 let vint_mv = vint_v * 1e3
 print vos_mv vint_mv
+
+alter @Ipd[dc] = 10.0787401575u
+tran 100p 200n
+let vout_diff = v(outp) - v(outn)
+meas tran vos_mean_v avg vout_diff from=150n to=200n
+let vos_mean_mv = vos_mean_v * 1e3
+print vos_mean_mv
 .endc
 .end

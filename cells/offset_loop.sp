@@ -20,13 +20,13 @@ XCfp   vss  fp   vss  vss sg13_lv_nmos w=8u l=4u ng=2
 XCfn   vss  fn   vss  vss sg13_lv_nmos w=8u l=4u ng=2
 
 * sense pair, WL 16 um2 each for offset, long for output resistance
-XM1    dm   fp   vsp  vdd sg13_lv_pmos w=4u  l=4u  ng=1
-XM2    vint fn   vsp  vdd sg13_lv_pmos w=4u  l=4u  ng=1
+XM1    dm   fp   vsp  vdd sg13_lv_pmos w=8u  l=4u  ng=2
+XM2    vint fn   vsp  vdd sg13_lv_pmos w=8u  l=4u  ng=2
 
 * degenerated mirror load. The 0.3 V across the rhigh legs lifts vint to
 * about 0.65 V, so the injection pair and its sinks have headroom at tt.
-XM3    dm   dm   sm3  vss sg13_lv_nmos w=0.6u l=4u  ng=1
-XM4    vint dm   sm4  vss sg13_lv_nmos w=0.6u l=4u  ng=1
+XM3    dm   dm   sm3  vss sg13_lv_nmos w=2.4u l=8u  ng=1
+XM4    vint dm   sm4  vss sg13_lv_nmos w=2.4u l=8u  ng=1
 XRm3   sm3  vss  vss  rhigh w=0.5u l=48u b=0
 XRm4   sm4  vss  vss  rhigh w=0.5u l=48u b=0
 
@@ -36,20 +36,20 @@ XRm4   sm4  vss  vss  rhigh w=0.5u l=48u b=0
 * follows the data and would feed it straight into the replica arm.
 XRcp   fp   fcm  vss  rhigh w=0.5u l=150u b=0
 XRcn   fn   fcm  vss  rhigh w=0.5u l=150u b=0
-XM9    vref fcm  vsp  vdd sg13_lv_pmos w=4u  l=4u  ng=1
-XM10   vref vref sm10 vss sg13_lv_nmos w=0.6u l=4u  ng=1
+XM9    vref fcm  vsp  vdd sg13_lv_pmos w=8u  l=4u  ng=2
+XM10   vref vref sm10 vss sg13_lv_nmos w=2.4u l=8u  ng=1
 XRm10  sm10 vss  vss  rhigh w=0.5u l=48u b=0
 XCref  vss  vref vss  vss sg13_lv_nmos w=20u l=8u ng=2
 
 * integrating capacitor, inversion at vint ~ 0.7 V
-XCint  vss  vint vss  vss sg13_lv_nmos w=30u l=8u ng=3
+XCint  vss  vint vss  vss sg13_lv_nmos w=90u l=8u ng=9
 
 * injection pair, degenerated for range and low injected noise
-XM5    injs vint si   vss sg13_lv_nmos w=4u  l=0.5u ng=1
-XM6    injr vref sr   vss sg13_lv_nmos w=4u  l=0.5u ng=1
-XRdeg  si   sr   vss  rppd w=0.5u l=8u b=0
-XM7    si   vbn  vss  vss sg13_lv_nmos w=2.4u l=1u  ng=1
-XM8    sr   vbn  vss  vss sg13_lv_nmos w=2.4u l=1u  ng=1
+XM5    injs vint si   vss sg13_lv_nmos w=32u l=0.5u ng=8
+XM6    injr vref sr   vss sg13_lv_nmos w=32u l=0.5u ng=8
+XRdeg  si   sr   vss  rppd w=0.5u l=4u b=0
+XM7    si   vbn  vss  vss sg13_lv_nmos w=3.2u l=1u  ng=1
+XM8    sr   vbn  vss  vss sg13_lv_nmos w=3.2u l=1u  ng=1
 
 * wire loads
 Cw_vint vint vss 5f

@@ -11,7 +11,8 @@ namespace eval eye {
 }
 
 # Bit k is sampled at start + k*bit + phase. Returns a dict:
-# opening_pct phase bit_errors errors_0v width_ui width_0v_ui low_one high_zero
+# opening_pct phase low_one high_zero width_ui errors_depressed at the phase of
+# the widest eye, and bit_errors phase_0v width_0v_ui for a slicer at 0 V
 proc eye::measure {times output bits start bit peak zero d} {
     variable step_s
     variable phase_bits
@@ -87,15 +88,31 @@ proc eye::measure {times output bits start bit peak zero d} {
     }
     set opening [expr {[lindex $lows $best] - [lindex $highs $best]}]
 
+    # The limiting amplifier slices at 0 V and its clock recovery picks its
+    # own phase: fewest errors there, then the widest margin about 0 V.
+    set best0 0
+    set fewest Inf
+    set margin -Inf
+    for {set p 0} {$p < $phases} {incr p} {
+        lassign [decided $grid $ones $zeros $p 0.0] wrong low high
+        set clearance [expr {min($low, -$high)}]
+        if {$wrong < $fewest || ($wrong == $fewest && $clearance > $margin)} {
+            set fewest $wrong
+            set margin $clearance
+            set best0  $p
+        }
+    }
+
     return [dict create \
-        opening_pct [expr {100.0 * $opening / $peak}] \
-        phase       [expr {$best * $step_s}] \
-        bit_errors  [errors $grid $ones $zeros $best $threshold] \
-        errors_0v   [errors $grid $ones $zeros $best 0.0] \
-        width_ui    [expr {[width $lows $highs $best $threshold] * $step_s / $bit}] \
-        width_0v_ui [expr {[width $lows $highs $best 0.0] * $step_s / $bit}] \
-        low_one     [lindex $lows $best] \
-        high_zero   [lindex $highs $best]]
+        opening_pct      [expr {100.0 * $opening / $peak}] \
+        phase            [expr {$best * $step_s}] \
+        low_one          [lindex $lows $best] \
+        high_zero        [lindex $highs $best] \
+        width_ui         [expr {[width $lows $highs $best $threshold] * $step_s / $bit}] \
+        errors_depressed [errors $grid $ones $zeros $best $threshold] \
+        bit_errors       $fewest \
+        phase_0v         [expr {$best0 * $step_s}] \
+        width_0v_ui      [expr {[width $lows $highs $best0 0.0] * $step_s / $bit}]]
 }
 
 # Errors at one phase, with the lowest 1 and highest 0 of the bits decided right

@@ -10,6 +10,7 @@ namespace eval pulse {
     variable zero_bits   8
     variable search_bits 4
     variable tail_bits   15.5
+    variable fit_s       10e-12
 }
 
 # First rising crossing of half the peak input current, at or after a time
@@ -50,6 +51,74 @@ proc pulse::cover {times from to} {
     }
 }
 
+# The peak is flat, so its time is taken from a least-squares parabola through
+# the simulated points within fit_s of the highest one, not from the grid.
+# Returns the vertex time and value.
+proc pulse::vertex {times output from to} {
+    variable fit_s
+    set first [lsearch -real -sorted -bisect $times $from]
+    if {$first < 0} { set first 0 }
+    set top -1
+    set high -Inf
+    for {set k $first} {$k < [llength $times] && [lindex $times $k] <= $to} {incr k} {
+        if {[lindex $output $k] > $high} {
+            set high [lindex $output $k]
+            set top $k
+        }
+    }
+    if {$top < 0} {
+        error "pulse: no simulated point between $from and $to s"
+    }
+    set centre [lindex $times $top]
+
+    # normal equations of y = a + b u + c u^2, u in units of fit_s
+    lassign {0 0 0 0 0 0 0 0} n s1 s2 s3 s4 y0 y1 y2
+    set count 0
+    foreach t $times y $output {
+        set u [expr {($t - $centre) / $fit_s}]
+        if {abs($u) > 1.0} { continue }
+        incr count
+        set n  [expr {$n + 1}]
+        set s1 [expr {$s1 + $u}]
+        set s2 [expr {$s2 + $u ** 2}]
+        set s3 [expr {$s3 + $u ** 3}]
+        set s4 [expr {$s4 + $u ** 4}]
+        set y0 [expr {$y0 + $y}]
+        set y1 [expr {$y1 + $y * $u}]
+        set y2 [expr {$y2 + $y * $u ** 2}]
+    }
+    if {$count < 3} {
+        error "pulse: $count simulated points near the peak, a parabola needs 3"
+    }
+    set rows [list [list $n $s1 $s2] [list $s1 $s2 $s3] [list $s2 $s3 $s4]]
+    set det [det3 $rows]
+    if {$det == 0} {
+        error "pulse: the points near the peak do not fix a parabola"
+    }
+    set coefficients {}
+    foreach column {0 1 2} {
+        set replaced [lmap row $rows value [list $y0 $y1 $y2] {lreplace $row $column $column $value}]
+        lappend coefficients [expr {[det3 $replaced] / $det}]
+    }
+    lassign $coefficients a b c
+    if {$c >= 0} {
+        error "pulse: the output has no maximum near [format %.6g $centre] s"
+    }
+    set u [expr {-$b / (2.0 * $c)}]
+    if {abs($u) > 1.0} {
+        error "pulse: the peak parabola's vertex lies outside the points fitted"
+    }
+    return [list [expr {$centre + $u * $fit_s}] [expr {$a + $b * $u + $c * $u ** 2}]]
+}
+
+proc pulse::det3 {rows} {
+    lassign $rows r0 r1 r2
+    lassign $r0 a b c
+    lassign $r1 d e f
+    lassign $r2 g h i
+    expr {$a * ($e * $i - $f * $h) - $b * ($d * $i - $f * $g) + $c * ($d * $h - $e * $g)}
+}
+
 proc pulse::h {times output zero t} {
     return [expr {[wave::at $times $output $t] - $zero}]
 }
@@ -71,19 +140,8 @@ proc pulse::measure {times output t0} {
     # zero level and sampling instant
     set zero [wave::mean $times $output $from $t0]
     set samples [wave::grid $times $output $t0 $step_s [expr {$search + 1}]]
-    set best 0
-    set peak [lindex $samples 0]
-    set dip  $peak
-    set j 0
-    foreach value $samples {
-        if {$value > $peak} {
-            set peak $value
-            set best $j
-        }
-        if {$value < $dip} { set dip $value }
-        incr j
-    }
-    set ts   [expr {$t0 + $best * $step_s}]
+    set dip [tcl::mathfunc::min {*}$samples]
+    lassign [vertex $times $output $t0 [expr {$t0 + $search * $step_s}]] ts peak
     set peak [expr {$peak - $zero}]
     set dip  [expr {$dip - $zero}]
 

@@ -31,7 +31,7 @@ proc with_cursor {c x} {
 
 proc eye_figures {result} {
     list [dict get $result opening_pct] [expr {[dict get $result phase] / 1e-12}] \
-        [dict get $result bit_errors] [dict get $result low_one] [dict get $result high_zero]
+        [dict get $result errors_depressed] [dict get $result low_one] [dict get $result high_zero]
 }
 
 # ------------------------------------------------------------------------------
@@ -61,7 +61,7 @@ test eye-1.4 {one flipped bit gives exactly one error} -body {
     lassign [train {with_cursor 0.2} 0.05 0.0] times output
     set flipped [lreplace $window 40 40 [expr {1 - [lindex $window 40]}]]
     set result [eye::measure $times $output $flipped $start $bit 0.05 0.0 0.25]
-    list [dict get $result bit_errors] [expr {[dict get $result phase] / 1e-12}] \
+    list [dict get $result errors_depressed] [expr {[dict get $result phase] / 1e-12}] \
         [expr {[dict get $result opening_pct] < 0}]
 } -match near -result {1 0 2400 1e-9 1 0}
 
@@ -78,21 +78,39 @@ test eye-1.5 {error count at a fixed phase} -body {
     eye::errors $grid $ones $zeros 2400 0.0125
 } -result 1
 
-# With the zero level at -1.1 amplitudes a 1 after a 0 samples at -0.1, so
-# every such 1 (32 per PRBS7 period) fails at 0 V while d still decides.
-test eye-1.6 {0 V threshold below the shifted baseline} -body {
+# With the zero level at -1.1 amplitudes a 1 after a 0 samples at -0.1 at
+# every phase, so each such 1 (32 in the window) fails at 0 V while the
+# depressed threshold still decides them all.
+test eye-1.6 {0 V slicer below the shifted baseline} -body {
     lassign [train {with_cursor 0.2} 0.05 -0.055] times output
     set result [eye::measure $times $output $window $start $bit 0.05 -0.055 0.25]
-    list [dict get $result bit_errors] [dict get $result errors_0v] \
+    list [dict get $result bit_errors] [dict get $result errors_depressed] \
         [dict get $result width_0v_ui] [dict get $result opening_pct]
-} -match near -result {0 0 32 0 0 0 80 1e-9}
+} -match near -result {32 0 0 0 0 0 80 1e-9}
+
+# A die whose zero level sits 0.6 amplitudes above 0 V: every zero is
+# decided wrong by the limiting amplifier, although the eye itself is open.
+test eye-1.8 {offset baseline gives errors at 0 V} -body {
+    lassign [train synthetic::ho_cut 0.05 0.03] times output
+    set result [eye::measure $times $output $window $start $bit 0.05 0.03 0.25]
+    set zeros [llength [lsearch -all -exact $window 0]]
+    list [expr {[dict get $result bit_errors] - $zeros}] [dict get $result errors_depressed] \
+        [dict get $result opening_pct] [expr {$zeros > 50}]
+} -match near -result {0 0 0 0 100 1e-9 1 0}
+
+test eye-1.9 {baseline held at the data mean decides right at 0 V} -body {
+    lassign [train {with_cursor 0.2} 0.05 -0.0185] times output
+    set result [eye::measure $times $output $window $start $bit 0.05 -0.0185 0.25]
+    set width [dict get $result width_0v_ui]
+    list [dict get $result bit_errors] [expr {$width > 0.3 && $width < 1.0}]
+} -result {0 1}
 
 test eye-1.7 {shifted baseline leaves the opening and phase} -body {
     lassign [train {with_cursor 0.2} 0.05 -0.0185] times output
     set shifted [eye::measure $times $output $window $start $bit 0.05 -0.0185 0.25]
     lassign [train {with_cursor 0.2} 0.05 0.0] times output
     set plain [eye::measure $times $output $window $start $bit 0.05 0.0 0.25]
-    lmap key {opening_pct phase bit_errors width_ui} {
+    lmap key {opening_pct phase errors_depressed width_ui} {
         expr {[dict get $shifted $key] - [dict get $plain $key]}
     }
 } -match near -result {0 1e-9 0 1e-15 0 0 0 1e-12}
@@ -138,7 +156,7 @@ test eye-3.1 {post script figures} -setup {
     lassign [synthetic::post eye $folder] code output errors
     set figures [synthetic::figures $output]
     set actual [concat $code [lmap key {
-        opening_pct bit_errors errors_0v phase_ps peak_mv zero_mv low_one_mv high_zero_mv int_drift_mv
+        opening_pct bit_errors errors_depressed phase_ps peak_mv zero_mv low_one_mv high_zero_mv int_drift_mv
     } {dict get $figures $key}]]
     set window_s [expr {(253 + 4) * 0.8e-9}]
     list [synthetic::near [list 0 0 100 1e-6 0 0 0 0 2425 1e-6 60 1e-6 -22.2 1e-6 \

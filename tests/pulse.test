@@ -37,6 +37,10 @@ proc ho_scaled {factor x} {
     target::ho [expr {($x - 3.0) / $factor}]
 }
 
+proc ho_shifted {shift x} {
+    target::ho [expr {$x - 3.0 - $shift}]
+}
+
 # Two equal real poles: h = (x/a) exp(1 - x/a), peak 1 at x = a
 proc alpha {a x} {
     expr {$x / $a * exp(1.0 - $x / $a)}
@@ -72,7 +76,7 @@ test pulse-2.1 {h_o gives d at both half bits and no ISI} -body {
     set result [measure {ho_scaled 1.0}]
     list {*}[figures $result {r_minus r_plus isi_pct e peak}] \
         [expr {([dict get $result ts] - [dict get $result t0]) / 1e-12}]
-} -match near -result {0.25 1e-3 0.25 1e-3 0.0 1e-3 0.0 1e-3 0.05 1e-9 2400 1e-6}
+} -match near -result {0.25 1e-3 0.25 1e-3 0.0 1e-3 0.0 1e-3 0.05 1e-8 2400 0.01}
 
 test pulse-2.2 {h_o twice as wide} -body {
     figures [measure {ho_scaled 2.0}] {r_minus r_plus}
@@ -114,9 +118,21 @@ proc alpha_answers {a} {
     }
     set e_td [expr {($r_minus - $d) ** 2 + ($r_plus - $d) ** 2}]
     set e [expr {$target::w_is * $e_is + $target::w_td * $e_td + $target::w_zs * $e_zs}]
-    return [list $r_minus 1e-6 $r_plus 1e-6 [expr {100 * $isi}] 1e-4 $e 1e-4 \
-        [expr {$a * 800}] 1e-6]
+    return [list $r_minus 2e-4 $r_plus 2e-4 [expr {100 * $isi}] 1e-2 $e 1e-3 \
+        [expr {$a * 800}] 0.1]
 }
+
+# The peak lies 2.3 ps past a point of the 5 ps grid, where a search over
+# the interpolated samples would stop on a simulated point.
+test pulse-2.8 {flat peak between simulated points} -body {
+    set result [measure {ho_shifted 0.002875}]
+    list {*}[figures $result {r_minus r_plus}] \
+        [expr {([dict get $result ts] - [dict get $result t0]) / 1e-12}]
+} -match near -result {0.25 1e-3 0.25 1e-3 2402.3 0.1}
+
+test pulse-2.9 {output with no maximum} -body {
+    measure {expr 0.001 *}
+} -returnCodes error -match glob -result {*no maximum*}
 
 test pulse-2.7 {two-pole pulse, r- and r+ in order} -body {
     set result [measure {alpha 0.75}]
@@ -227,7 +243,7 @@ test pulse-5.1 {post script figures} -setup {
         [expr {max(abs($wide - 0.25), abs($narrow - 0.25))}] 1e-4 \
         [expr {abs($wide - $narrow)}] 1e-4 \
         [expr {100 * $isi}] 1e-3 \
-        0.25 1e-4 0.25 1e-4 2.4 1e-6 60 1e-6 \
+        0.25 1e-4 0.25 1e-4 2.4 1e-4 60 1e-5 \
         [expr {1e4 * 1e3 * 1e-9 * (8 * 0.8 + 2.4 + 15.5 * 0.8)}] 1e-6]
     set actual [concat $code [lmap key {
         ratio_error ratio_spread isi_pct r_minus_0p3 r_plus_0p3 ts_ns_0p3 peak_mv_0p3 int_drift_mv

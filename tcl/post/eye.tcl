@@ -41,17 +41,18 @@ proc main {} {
         [expr {$from + ($count - 1 + $eye::phase_bits) * $bit}]] low high
 
     return [list \
-        opening_pct  [dict get $eye opening_pct] \
-        bit_errors   [dict get $eye bit_errors] \
-        errors_0v    [dict get $eye errors_0v] \
-        width_ui     [dict get $eye width_ui] \
-        width_0v_ui  [dict get $eye width_0v_ui] \
-        phase_ps     [expr {[dict get $eye phase] / 1e-12}] \
-        low_one_mv   [expr {[dict get $eye low_one] * 1e3}] \
-        high_zero_mv [expr {[dict get $eye high_zero] * 1e3}] \
-        peak_mv      [expr {$peak * 1e3}] \
-        zero_mv      [expr {$zero * 1e3}] \
-        int_drift_mv [expr {($high - $low) * 1e3}]]
+        opening_pct      [dict get $eye opening_pct] \
+        bit_errors       [dict get $eye bit_errors] \
+        errors_depressed [dict get $eye errors_depressed] \
+        width_ui         [dict get $eye width_ui] \
+        width_0v_ui      [dict get $eye width_0v_ui] \
+        phase_ps         [expr {[dict get $eye phase] / 1e-12}] \
+        phase_0v_ps      [expr {[dict get $eye phase_0v] / 1e-12}] \
+        low_one_mv       [expr {[dict get $eye low_one] * 1e3}] \
+        high_zero_mv     [expr {[dict get $eye high_zero] * 1e3}] \
+        peak_mv          [expr {$peak * 1e3}] \
+        zero_mv          [expr {$zero * 1e3}] \
+        int_drift_mv     [expr {($high - $low) * 1e3}]]
 }
 
 post::report eye main
