@@ -5,18 +5,24 @@
 TCLSH    ?= tclsh
 SIGNOFF  ?= signoff
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES  := ac pulse noise eye offset power loop rgc
+BENCHES  := ac pulse noise eye offset power loop rgc pdref
 TYPICAL  := build/typical
 
-.PHONY: all typical fit stimulus generated unit signoff test clean plots
+.PHONY: all setup typical fit stimulus generated unit signoff test clean plots
 
 all: typical
+
+# Installs the distribution packages; the EDA tools and the kit come with the
+# machine.
+setup:
+	bash tools/setup.sh
 
 # ------------------------------------------------------------------ main job
 
 typical: fit
 	@mkdir -p $(TYPICAL)
 	@for bench in $(BENCHES); do \
+	    echo "== bench $$bench at tt"; \
 	    $(SIGNOFF) sim signoff/frontend.toml $$bench --corner tt \
 	        --out $(TYPICAL)/$$bench > $(TYPICAL)/$$bench.log 2>&1 \
 	        || { cat $(TYPICAL)/$$bench.log; exit 1; }; \

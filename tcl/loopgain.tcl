@@ -71,22 +71,23 @@ proc loopgain::measure {frequencies re im} {
         set p0 [lindex $phases $i]
         set p1 [lindex $phases $i+1]
         set phase [expr {$p0 + $fraction * ($p1 - $p0)}]
+        # Distance from -180 degrees, taken the way the phase runs at the
+        # crossing (lagging at a falling one, leading at a rising one), and
+        # wrapped to (-180, 180], so a loop whose sign is turned reads negative.
+        set rising [expr {$y1 > $y0}]
+        set margin [expr {$rising ? 180.0 - $phase : 180.0 + $phase}]
+        set margin [expr {$margin - 360.0 * ceil(($margin - 180.0) / 360.0)}]
         lappend crossings [dict create \
             frequency [expr {$f0 * ($f1 / $f0) ** $fraction}] \
             phase     $phase \
-            margin    [expr {180.0 + $phase}] \
-            rising    [expr {$y1 > $y0}]]
+            margin    $margin \
+            rising    $rising]
     }
     if {[llength $crossings] == 0} {
         error "loopgain: |T| never crosses 1 ([format %.4g [expr {exp([lindex $logs 0])}]] at the first point)"
     }
 
-    # A negative-feedback loop cannot show more than 180 degrees here.
     set last [lindex $crossings end]
-    if {[dict get $last margin] > 180.0} {
-        error [format "loopgain: margin %.1f deg at the last crossing, the loop gain sign looks inverted" \
-            [dict get $last margin]]
-    }
     set peak [expr {exp([tcl::mathfunc::max {*}$logs])}]
     return [dict create \
         dc_gain   [expr {exp([lindex $logs 0])}] \

@@ -1,29 +1,30 @@
 # ------------------------------------------------------------------------------
 # results.tcl  Results table of the typical-corner bench runs
 # ------------------------------------------------------------------------------
+# Joins the tables that `signoff sim` leaves in each run folder. The limits and
+# the status are signoff's own.
 
-package require csv
+set header "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
 
-proc read_values {folder} {
-    set path [file join $folder spec values.csv]
+proc read_table {folder} {
+    global header
+    set path [file join $folder spec table.md]
     if {[catch {open $path r} channel]} {
-        error "results: no values in $folder ($channel)"
+        error "results: no table in $folder ($channel)"
     }
     set lines [split [string trim [read $channel]] "\n"]
     close $channel
-    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+    if {[lindex $lines 0] ne $header} {
         error "results: $path has an unknown header '[lindex $lines 0]'"
     }
-    if {[llength $lines] < 2} {
-        error "results: $path holds no figure"
+    set rows [lrange $lines 2 end]
+    if {[llength $rows] == 0} {
+        error "results: $path holds no row"
     }
-    set rows {}
-    foreach line [lrange $lines 1 end] {
-        set fields [csv::split $line]
-        if {[llength $fields] != 5 || ![string is double -strict [lindex $fields 2]]} {
-            error "results: $path: unreadable line '$line'"
+    foreach row $rows {
+        if {[llength [split $row |]] != 10} {
+            error "results: $path: unreadable line '$row'"
         }
-        lappend rows $fields
     }
     return $rows
 }
@@ -35,16 +36,13 @@ if {[llength $argv] == 0} {
 if {[catch {
     set table {}
     foreach folder $argv {
-        lappend table {*}[read_values $folder]
+        lappend table {*}[read_table $folder]
     }
 } message]} {
     puts stderr $message
     exit 1
 }
 
-puts "| Row | Where | Value | Unit | Netlist |"
-puts "|---|---|---|---|---|"
-foreach entry $table {
-    lassign $entry row where value unit netlist
-    puts [format "| %s | %s | %.4g | %s | %s |" $row $where $value $unit $netlist]
-}
+puts $header
+puts "|---|---|---|---|---|---|---|---|"
+puts [join $table "\n"]

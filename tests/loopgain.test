@@ -63,10 +63,12 @@ test loopgain-1.1 {integrator margin and crossing} -body {
 } -match near -result [list [expr {90.0 - atan($x) * $degrees}] 0.02 \
     [expr {$x * 50.0}] 0.01 1 0 0 0 [expr {50.0 / sqrt(1.0 + (1.0 / 50.0) ** 2)}] 1e-6]
 
-test loopgain-1.2 {inverted integrator is refused} -body {
+# A sign error, in the circuit or in the bench, turns the loop into positive
+# feedback: the margin reads 180 degrees lower, so it can never pass.
+test loopgain-1.2 {inverted integrator reads as positive feedback} -body {
     lassign [sweep [list synthetic::integrator $wu $wu] 1e3 1e7] frequencies re im
-    loopgain::measure $frequencies [lmap v $re {expr {-$v}}] [lmap v $im {expr {-$v}}]
-} -returnCodes error -match glob -result {*sign looks inverted}
+    dict get [loopgain::measure $frequencies [lmap v $re {expr {-$v}}] [lmap v $im {expr {-$v}}]] margin
+} -match near -result [list [expr {90.0 - atan($x) * $degrees - 180.0}] 0.02]
 
 test loopgain-1.3 {phase unwraps past -180 degrees} -body {
     set frequencies {1 2 3 4}
@@ -101,7 +103,7 @@ test loopgain-2.1 {both crossings, margin at the last} -body {
     set low  [solve [list magnitude_minus_one $::bandpass] [expr {2 * $::pi * 1e4}] $::wh]
     set high [solve [list magnitude_minus_one $::bandpass] $::wl [expr {2 * $::pi * 1e11}]]
     list 2 0 [expr {180.0 + [bandpass_phase $high]}] 0.02 \
-        [expr {$low / 2 / $::pi / 1e6}] 1e-3 [expr {180.0 + [bandpass_phase $low]}] 0.02 1 0 \
+        [expr {$low / 2 / $::pi / 1e6}] 1e-3 [expr {180.0 - [bandpass_phase $low]}] 0.02 1 0 \
         [expr {$high / 2 / $::pi / 1e6}] 1.0 [expr {180.0 + [bandpass_phase $high]}] 0.02 0 0
 }}]
 
@@ -195,7 +197,7 @@ test loopgain-4.2 {rgc post script figures} -setup {
     set figures [synthetic::figures $output]
     concat $code [lmap key {crossings first_unity_mhz last_unity_mhz} {dict get $figures $key}] \
         [expr {[dict get $figures phase_margin_deg] == [dict get $figures last_margin_deg]}] \
-        [expr {[dict get $figures first_margin_deg] > 180}]
+        [expr {abs([dict get $figures first_margin_deg] - 110.0) < 1.0}]
 } -cleanup {
     removeDirectory rgc_post
 } -match near -result [apply {{} {
