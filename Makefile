@@ -8,7 +8,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES  := ac pulse noise eye offset power loop rgc
 TYPICAL  := build/typical
 
-.PHONY: all typical fit stimulus generated unit signoff test clean plots
+.PHONY: all typical fit stimulus generated unit signoff test clean plots gds
 
 all: typical
 
@@ -41,6 +41,21 @@ generated:
 	diff fit/report.txt build/generated/fit/report.txt
 	diff -r benches/stimulus build/generated/stimulus
 	@echo "generated files match their generators"
+
+# ------------------------------------------------------------------ layout
+
+MAGIC     ?= magic
+MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+gds: build/gds/shaper1.gds
+
+# Magic leaves out the resistor marks; marks.py adds them in place.
+build/gds/shaper1.gds: layout/shaper1.tcl layout/marks.py
+	@mkdir -p build/gds && rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/shaper1.tcl > build/shaper1_magic.log 2>&1 \
+	    || { cat build/shaper1_magic.log; exit 1; }
+	$(PYTHON_EXE) layout/marks.py $@
 
 # ------------------------------------------------------------------ checks
 

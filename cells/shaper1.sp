@@ -37,9 +37,4 @@ XC1p   vss  xp   vss  vss sg13_lv_nmos w=20u l=1u ng=2
 XC1n   vss  xn   vss  vss sg13_lv_nmos w=20u l=1u ng=2
 XC2p   vss  outp vss  vss sg13_lv_nmos w=13.4u l=1u ng=2
 XC2n   vss  outn vss  vss sg13_lv_nmos w=13.4u l=1u ng=2
-
-Cw_xp   xp   vss 3f
-Cw_xn   xn   vss 3f
-Cw_outp outp vss 5f
-Cw_outn outn vss 5f
 .ends shaper1
