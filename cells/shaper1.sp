@@ -33,8 +33,8 @@ XR2p   vdd  outp vss  rppd w=2u l=6.7u b=0
 XR2n   vdd  outn vss  rppd w=2u l=6.7u b=0
 
 * shaping capacitors, nmos in inversion at about 0.95 V
-XC1p   vss  xp   vss  vss sg13_lv_nmos w=20u l=1u ng=2
-XC1n   vss  xn   vss  vss sg13_lv_nmos w=20u l=1u ng=2
-XC2p   vss  outp vss  vss sg13_lv_nmos w=13.4u l=1u ng=2
-XC2n   vss  outn vss  vss sg13_lv_nmos w=13.4u l=1u ng=2
+XC1p   vss  xp   vss  vss sg13_lv_nmos w=18.4u l=1u ng=2
+XC1n   vss  xn   vss  vss sg13_lv_nmos w=18.4u l=1u ng=2
+XC2p   vss  outp vss  vss sg13_lv_nmos w=12.4u l=1u ng=2
+XC2n   vss  outn vss  vss sg13_lv_nmos w=12.4u l=1u ng=2
 .ends shaper1

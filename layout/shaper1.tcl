@@ -55,8 +55,8 @@ mos_cell sh1_feedback 2.9  0.15 1
 mos_cell sh1_tail_a   4    1    5
 mos_cell sh1_tail_b   4    1    10
 mos_cell sh1_tail_f   4    1    3
-mos_cell sh1_cap_1    10   1    2
-mos_cell sh1_cap_2    6.7  1    2
+mos_cell sh1_cap_1    9.2  1    2
+mos_cell sh1_cap_2    6.2  1    2
 rppd_cell sh1_rdegen  2
 rppd_cell sh1_rload_1 4.8
 rppd_cell sh1_rload_2 6.7
