@@ -2,12 +2,16 @@
 * offset_loop.sp  gm-C offset and mean-photocurrent cancellation loop
 * ------------------------------------------------------------------------------
 * Senses the buffer outputs, integrates on vint and steers a degenerated pair
-* that sinks the correction current from the two RGC inputs (injs signal arm,
-* injr replica arm).
+* that sinks the correction current from the two RGC outputs (injs signal arm,
+* injr replica arm). The outputs sit at 0.87 to 1.07 V, so the injection
+* devices stay saturated up to 50 uA of mean photocurrent.
 
 .subckt offset_loop sensep sensen injs injr vbn vbp vdd vss
 
-* tail of the sense pair and its reference leg, 6 uA
+* tail of the sense pair and its reference leg. The pair's sources sit only
+* 0.13 to 0.15 V below vdd, so these devices run in triode at every corner and
+* act as a resistor of about 30 kOhm: 4.5 to 5 uA in all, 1.5 uA a leg. Common
+* mode on the sense inputs reaches vint and vref alike.
 XM0a   vsp  vbp  vdd  vdd sg13_lv_pmos w=0.64u l=2u ng=1
 XM0b   vsp  vbp  vdd  vdd sg13_lv_pmos w=0.64u l=2u ng=1
 XM0c   vsp  vbp  vdd  vdd sg13_lv_pmos w=0.64u l=2u ng=1
@@ -19,12 +23,13 @@ XRfn   sensen fn  vss  rhigh w=0.5u l=75u b=0
 XCfp   vss  fp   vss  vss sg13_lv_nmos w=8u l=4u ng=2
 XCfn   vss  fn   vss  vss sg13_lv_nmos w=8u l=4u ng=2
 
-* sense pair, WL 16 um2 each for offset, long for output resistance
+* sense pair, WL 32 um2 each for offset, long for output resistance
 XM1    dm   fp   vsp  vdd sg13_lv_pmos w=8u  l=4u  ng=2
 XM2    vint fn   vsp  vdd sg13_lv_pmos w=8u  l=4u  ng=2
 
-* degenerated mirror load. The 0.3 V across the rhigh legs lifts vint to
-* about 0.65 V, so the injection pair and its sinks have headroom at tt.
+* degenerated mirror load. The drop across the rhigh legs lifts vint to
+* 0.63 to 0.82 V, so the injection sinks keep 50 mV or more above their
+* saturation voltage while the sense device keeps its own at ss_cold.
 XM3    dm   dm   sm3  vss sg13_lv_nmos w=2.4u l=8u  ng=1
 XM4    vint dm   sm4  vss sg13_lv_nmos w=2.4u l=8u  ng=1
 XRm3   sm3  vss  vss  rhigh w=0.5u l=48u b=0
@@ -41,14 +46,15 @@ XM10   vref vref sm10 vss sg13_lv_nmos w=2.4u l=8u  ng=1
 XRm10  sm10 vss  vss  rhigh w=0.5u l=48u b=0
 XCref  vss  vref vss  vss sg13_lv_nmos w=20u l=8u ng=2
 
-* integrating capacitor, inversion at vint ~ 0.7 V
+* integrating capacitor, inversion at vint 0.63 to 0.82 V
 XCint  vss  vint vss  vss sg13_lv_nmos w=90u l=8u ng=9
 
-* injection pair, degenerated for range and low injected noise
-XM5    injs vint si   vss sg13_lv_nmos w=32u l=0.5u ng=8
+* injection pair, degenerated for range and low injected noise. Wide devices
+* near weak inversion keep their sources high above the sinks.
+XM5    injs vint si   vss sg13_lv_nmos w=32u l=0.5u ng=8  $ drain adds ~20 fF to the RGC output
 XM6    injr vref sr   vss sg13_lv_nmos w=32u l=0.5u ng=8
-XRdeg  si   sr   vss  rppd w=0.5u l=4u b=0
-XM7    si   vbn  vss  vss sg13_lv_nmos w=3.2u l=1u  ng=1
+XRdeg  si   sr   vss  rppd w=0.5u l=4u b=0                 $ 2.1 kOhm
+XM7    si   vbn  vss  vss sg13_lv_nmos w=3.2u l=1u  ng=1  $ 40 uA, 80 uA steering range
 XM8    sr   vbn  vss  vss sg13_lv_nmos w=3.2u l=1u  ng=1
 
 * wire loads
