@@ -50,17 +50,19 @@ generated:
 
 # ------------------------------------------------------------------ layout
 
-MAGIC     ?= magic
-MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC      ?= magic
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
+DRAWN      := rgc_pair shaper1
 
-gds: build/gds/shaper1.gds
+gds: $(addprefix build/gds/,$(addsuffix .gds,$(DRAWN)))
 
-# Magic leaves out the resistor marks; marks.py adds them in place.
-build/gds/shaper1.gds: layout/shaper1.tcl layout/marks.py
+# Magic leaves the resistor marks out, so every GDS goes through marks.py.
+build/gds/%.gds: layout/%.tcl layout/marks.py
 	@mkdir -p build/gds && rm -f $@
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/shaper1.tcl > build/shaper1_magic.log 2>&1 \
-	    || { cat build/shaper1_magic.log; exit 1; }
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl > build/gds/$*.log 2>&1 \
+	    || { tail -20 build/gds/$*.log; exit 1; }
+	@test -s $@ || { tail -20 build/gds/$*.log; echo "magic wrote no $@"; exit 1; }
 	$(PYTHON_EXE) layout/marks.py $@
 
 # ------------------------------------------------------------------ checks

@@ -14,8 +14,8 @@ XMSs   in   vbn  vss  vss sg13_lv_nmos w=16u  l=1u    ng=4  $ 4 units, 200 uA
 XMSr   inr  vbn  vss  vss sg13_lv_nmos w=16u  l=1u    ng=4
 XRDs   vdd  sig  vss      rppd         w=2u   l=7.5u  b=0   $ 1.0 kOhm
 XRDr   vdd  rep  vss      rppd         w=2u   l=7.5u  b=0
-XCSHs  vss  sig  vss  vss sg13_lv_nmos w=3u   l=1u    ng=1  $ shaping capacitor, 34 fF, real pole with R_D and the injection drains
-XCSHr  vss  rep  vss  vss sg13_lv_nmos w=3u   l=1u    ng=1
+XCSHs  vss  sig  vss  vss sg13_lv_nmos w=1.4u l=1u    ng=2  $ shaping capacitor, 16 fF, real pole with R_D, wiring and the injection drains
+XCSHr  vss  rep  vss  vss sg13_lv_nmos w=1.4u l=1u    ng=2
 
 * ---------------------------------------------------------------- photodiode dummy
 * Top plate on the input, so the bottom plate's substrate capacitance sits on
