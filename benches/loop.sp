@@ -2,10 +2,12 @@
 * ------------------------------------------------------------------------------
 * loop.sp  Offset-loop gain, phase margin and corner
 * ------------------------------------------------------------------------------
-* The loop gain is taken on a copy of the top-level wiring whose loop is broken
-* at the sense inputs of the integrator: a 1 kH inductor keeps the DC path and
-* so the operating point, and the test signal enters through 1 F. A second,
-* unbroken front end gives the closed-loop transimpedance for the corner.
+* The loop gain is taken on a copy of the top-level wiring with a voltage
+* injected in series with each sense input. The buffer drives the sense
+* prefilter's 0.25 MOhm from about 100 Ohm, so the voltage loop gain is the
+* loop gain to better than 0.1 %, and the copy keeps its operating point. A
+* second, unbroken front end gives the closed-loop transimpedance for the
+* corner.
 
 .include $ROOT/benches/fixture.sp
 .include $ROOT/cells/frontend.sp
@@ -14,7 +16,7 @@
 Vdd     vdd   0     {vdd}
 Vpdk    pdk   0     {vdd}
 
-* ------------------------------------------------------------------ broken loop
+* ------------------------------------------------------------------ loop-gain copy
 Xrefb   irefbn irefbp vdd iref_law
 Xbias   irefbn irefbp vbp vdd 0 bias
 Ipdb    0     pdbi  dc 0 ac 0
@@ -28,12 +30,8 @@ Xgain   s2p   s2n   gp    gn    irefbn vdd 0 gain
 Xbuf    gp    gn    outp  outn  irefbn vdd 0 buffer
 Cloadp  outp  0     50f
 Cloadn  outn  0     50f
-Lbrkp   outp  sensep 1k
-Lbrkn   outn  sensen 1k
-Cinjp   injp  sensep 1
-Cinjn   injn  sensen 1
-Vinjp   injp  0     dc 0 ac 0.5
-Vinjn   injn  0     dc 0 ac -0.5
+Vinjp   outp  sensep dc 0 ac 0.5
+Vinjn   outn  sensen dc 0 ac -0.5
 Xloop   sensep sensen sig rep irefbn vbp vdd 0 offset_loop
 
 * wiring between blocks, as in the top cell
@@ -60,14 +58,14 @@ Cloadcn outcn 0     50f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* transimpedance of the broken copy, to compare with the ac bench
+* transimpedance of the copy, to compare with the ac bench
 alter @Vinjp[acmag] = 0
 alter @Vinjn[acmag] = 0
 alter @Ipdb[acmag] = 1
 ac lin 1 30e6 30e6
-let zt_broken = mag(v(outp) - v(outn)) / mag(i(Vpdb))
-let zt_broken_dbohm = 20 * log10(zt_broken)
-print zt_broken_dbohm
+let zt_copy = mag(v(outp) - v(outn)) / mag(i(Vpdb))
+let zt_copy_dbohm = 20 * log10(zt_copy)
+print zt_copy_dbohm
 alter @Ipdb[acmag] = 0
 alter @Vinjp[acmag] = 0.5
 alter @Vinjn[acmag] = -0.5
