@@ -4,11 +4,13 @@
 
 TCLSH    ?= tclsh
 SIGNOFF  ?= signoff
-CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RECORDS  := signoff/records.toml signoff/crossings.toml
+CONFIGS  := $(filter-out %.limits.toml $(RECORDS),$(wildcard signoff/*.toml))
 BENCHES  := ac pulse noise eye offset power loop rgc
 TYPICAL  := build/typical
 
 .PHONY: all typical fit stimulus generated unit signoff test clean plots
+.PHONY: records sweep-photocurrent powerup sweep-iref noise-budget crossings
 
 all: typical
 
@@ -68,3 +70,27 @@ plots:
 	@mkdir -p build/plots
 	$(TCLSH) tcl/plot_data.tcl $(TYPICAL)/pulse/spec/pulse/tt $(TYPICAL)/eye/spec/eye/tt build/plots
 	gnuplot doc/plots.gp
+
+# ------------------------------------------------------------------ records
+
+# Long runs outside CI. Each writes its table to build/rec/NAME/table.txt and
+# runs at most two simulations at a time, except the crossing sign-off, which
+# takes every core it is given and must run alone.
+
+records: sweep-photocurrent powerup sweep-iref noise-budget
+
+sweep-photocurrent:
+	$(TCLSH) tcl/records/sweep_photocurrent.tcl
+
+powerup:
+	$(TCLSH) tcl/records/powerup.tcl
+
+sweep-iref:
+	$(TCLSH) tcl/records/sweep_iref.tcl
+
+noise-budget:
+	$(TCLSH) tcl/records/noise_budget.tcl
+
+crossings:
+	$(SIGNOFF) run signoff/crossings.toml
+	$(TCLSH) tcl/records/crossings.tcl

@@ -7,8 +7,11 @@
 * current, every pair's gm*R then rises with R, so the feedback pairs' w0
 * moves less with the sheet than their R*C does.
 
+* scale of both currents, 1 except in the reference tolerance record
+.param iref_scale=1
+
 .subckt iref_law iref_n iref_p vdd
-Bref    vref  0    V = 0.09996*(1 + 0.5*((temper+273.15)/300.15 - 1))
+Bref    vref  0    V = iref_scale*0.09996*(1 + 0.5*((temper+273.15)/300.15 - 1))
 Rref    vref  rref 1999
 Vsense  rref  0    0
 Fn      vdd   iref_n Vsense 1

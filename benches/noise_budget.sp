@@ -1,0 +1,40 @@
+* Skova-Shaper noise contributions by device
+* ------------------------------------------------------------------------------
+* noise_budget.sp  Integrated output noise of every device, 10 kHz to 1 GHz
+* ------------------------------------------------------------------------------
+
+.include $ROOT/benches/fixture.sp
+.include $ROOT/cells/frontend.sp
+
+* supply and bias references
+Vdd     vdd   0     {vdd}
+Vpdk    pdk   0     {vdd}
+Xref    iref_n iref_p vdd iref_law
+
+* photodiode, 20 Ohm series resistance, whose noise is counted
+Ipd     0     pd    dc 0 ac 1
+Cpd     pd    pdk   {cpd}
+Rpd     pd    in    20
+
+* front end and its load
+Xfe     in    pdk   outp  outn  iref_n iref_p vdd 0 frontend
+Cloadp  outp  0     50f
+Cloadn  outn  0     50f
+
+.control
+set num_threads=1
+
+* transimpedance at 30 MHz for the input-referred figures
+ac lin 1 30e6 30e6
+let zt_ohm = mag(v(outp) - v(outn))
+print zt_ohm
+
+* per-device totals come with the summary interval
+noise v(outp,outn) Ipd dec 100 1e4 1e9 1000
+setplot noise2
+let in_rms_na      = inoise_total * 1e9
+let out_over_zt_na = onoise_total / ac1.zt_ohm * 1e9
+print in_rms_na out_over_zt_na
+print all > noise_totals.txt
+.endc
+.end

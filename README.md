@@ -127,11 +127,18 @@ figures. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 | Command | What it does |
 |---|---|
 | `make` | runs the pole fit, then every bench at the typical corner, and prints the results table |
-| `make test` | regenerates the generated files and compares them, runs the tcltest suite, runs `signoff run` on every configuration in signoff/, and prints signoff/pending |
+| `make test` | regenerates the generated files and compares them, runs the tcltest suite, runs `signoff run` on every configuration in signoff/ except records.toml and crossings.toml, and prints signoff/pending |
 | `make plots` | draws doc/pulse.png and doc/eye.png from the runs of `make` |
+| `make sweep-photocurrent` | offset and injection-device headroom for 0 to 50 uA DC photocurrent, tt and ss_cold |
+| `make powerup` | supply ramp with late reference currents and 40 uA photocurrent, tt and ss_cold |
+| `make sweep-iref` | pulse and ac benches at 0.95, 1 and 1.05 times the reference law, every corner and crossing |
+| `make noise-budget` | noise by device and block at ss_hot, Cpd 0.4 pF |
+| `make crossings` | `signoff run signoff/crossings.toml` on all cores, then its figures as a table |
 
 CI runs `.ci/run`, which installs the distribution packages and calls
-`make test`.
+`make test`. The record targets run outside CI. They use signoff/records.toml,
+run at most two simulations at a time and write their tables to
+build/rec/NAME/table.txt. `make crossings` must run alone.
 
 ## 6. Files
 
@@ -141,7 +148,8 @@ CI runs `.ci/run`, which installs the distribution packages and calls
 | benches/ | ngspice decks, the bench bias fixture and the generated stimulus |
 | tcl/ | pole fit, pulse, eye, loop-gain and pole measurements, stimulus generator |
 | tcl/post/ | bench post scripts |
+| tcl/records/ | record scripts behind the record targets |
 | fit/ | chain poles measured on the blocks, generated pole table and report |
-| signoff/ | sign-off configuration, locked limits and the pending list |
+| signoff/ | sign-off configurations, locked limits and the pending list |
 | tests/ | tcltest suites; tests/cases holds the project's own test inputs |
 | doc/ | design review, design notes and figures |
