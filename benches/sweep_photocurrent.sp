@@ -1,6 +1,6 @@
 * Skova-Shaper offset loop over DC photocurrent
 * ------------------------------------------------------------------------------
-* sweep_photocurrent.sp  Offset and injection headroom, 0 to 50 uA
+* sweep_photocurrent.sp  Offset and loop headroom, 0 to 50 uA
 * ------------------------------------------------------------------------------
 
 .include $ROOT/benches/fixture.sp
@@ -30,16 +30,18 @@ foreach ua 0 5 10 15 20 25 30 35 40 45 50
   let ipd = $ua * 1e-6
   alter @Ipd[dc] = $&ipd
 
-  * injection headroom at the operating point
+  * loop headroom at the operating point
   op
   let m5_mv = 1e3 * (@n.xfe.xloop.xm5.nsg13_lv_nmos[vds] - @n.xfe.xloop.xm5.nsg13_lv_nmos[vdss])
   let m6_mv = 1e3 * (@n.xfe.xloop.xm6.nsg13_lv_nmos[vds] - @n.xfe.xloop.xm6.nsg13_lv_nmos[vdss])
-  let m7_mv = 1e3 * (@n.xfe.xloop.xm7.nsg13_lv_nmos[vds] - @n.xfe.xloop.xm7.nsg13_lv_nmos[vdss])
-  let m8_mv = 1e3 * (@n.xfe.xloop.xm8.nsg13_lv_nmos[vds] - @n.xfe.xloop.xm8.nsg13_lv_nmos[vdss])
+  let si_mv = 1e3 * v(xfe.xloop.si)
+  let sr_mv = 1e3 * v(xfe.xloop.sr)
   echo "m5_margin_mv_$ua = $&m5_mv"
   echo "m6_margin_mv_$ua = $&m6_mv"
-  echo "m7_margin_mv_$ua = $&m7_mv"
-  echo "m8_margin_mv_$ua = $&m8_mv"
+  echo "si_mv_$ua = $&si_mv"
+  echo "sr_mv_$ua = $&sr_mv"
+  let m2_mv = 1e3 * (abs(@n.xfe.xloop.xm2.nsg13_lv_pmos[vds]) - abs(@n.xfe.xloop.xm2.nsg13_lv_pmos[vdss]))
+  echo "m2_margin_mv_$ua = $&m2_mv"
   let m5_ua = 1e6 * @n.xfe.xloop.xm5.nsg13_lv_nmos[ids]
   let m6_ua = 1e6 * @n.xfe.xloop.xm6.nsg13_lv_nmos[ids]
   echo "m5_ua_$ua = $&m5_ua"

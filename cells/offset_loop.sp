@@ -3,8 +3,8 @@
 * ------------------------------------------------------------------------------
 * Senses the buffer outputs, integrates on vint and steers a degenerated pair
 * that sinks the correction current from the two RGC outputs (injs signal arm,
-* injr replica arm). The outputs sit at 0.87 to 1.07 V, so the injection
-* devices stay saturated up to 50 uA of mean photocurrent.
+* injr replica arm). The outputs sit at 0.87 to 1.07 V, so the injection pair
+* stays saturated up to 50 uA of mean photocurrent.
 
 .subckt offset_loop sensep sensen injs injr vbn vbp vdd vss
 
@@ -27,13 +27,12 @@ XCfn   vss  fn   vss  vss sg13_lv_nmos w=8u l=4u ng=2
 XM1    dm   fp   vsp  vdd sg13_lv_pmos w=8u  l=4u  ng=2
 XM2    vint fn   vsp  vdd sg13_lv_pmos w=8u  l=4u  ng=2
 
-* degenerated mirror load. The drop across the rhigh legs lifts vint to
-* 0.63 to 0.82 V, so the injection sinks keep 50 mV or more above their
-* saturation voltage while the sense device keeps its own at ss_cold.
+* degenerated mirror load. The drop across the rhigh legs sets vint so that the
+* sense device keeps 85 mV above its saturation voltage at 50 uA and ss_cold.
 XM3    dm   dm   sm3  vss sg13_lv_nmos w=2.4u l=8u  ng=1
 XM4    vint dm   sm4  vss sg13_lv_nmos w=2.4u l=8u  ng=1
-XRm3   sm3  vss  vss  rhigh w=0.5u l=48u b=0
-XRm4   sm4  vss  vss  rhigh w=0.5u l=48u b=0
+XRm3   sm3  vss  vss  rhigh w=0.5u l=32u b=0
+XRm4   sm4  vss  vss  rhigh w=0.5u l=32u b=0
 
 * quiet reference for the injection pair. A third sense device, driven by
 * the common mode of the filtered inputs, feeds a copy of the diode, so vref
@@ -43,19 +42,20 @@ XRcp   fp   fcm  vss  rhigh w=0.5u l=150u b=0
 XRcn   fn   fcm  vss  rhigh w=0.5u l=150u b=0
 XM9    vref fcm  vsp  vdd sg13_lv_pmos w=8u  l=4u  ng=2
 XM10   vref vref sm10 vss sg13_lv_nmos w=2.4u l=8u  ng=1
-XRm10  sm10 vss  vss  rhigh w=0.5u l=48u b=0
+XRm10  sm10 vss  vss  rhigh w=0.5u l=32u b=0
 XCref  vss  vref vss  vss sg13_lv_nmos w=20u l=8u ng=2
 
 * integrating capacitor, inversion at vint 0.63 to 0.82 V
 XCint  vss  vint vss  vss sg13_lv_nmos w=90u l=8u ng=9
 
-* injection pair, degenerated for range and low injected noise. Wide devices
-* near weak inversion keep their sources high above the sinks.
+* injection pair, degenerated for range and low injected noise. The tails are
+* resistors: an nmos sink would need its saturation voltage below si, which
+* leaves vint too high for the sense device at ss_cold and 50 uA.
 XM5    injs vint si   vss sg13_lv_nmos w=32u l=0.5u ng=8  $ drain adds ~20 fF to the RGC output
 XM6    injr vref sr   vss sg13_lv_nmos w=32u l=0.5u ng=8
 XRdeg  si   sr   vss  rppd w=0.5u l=4u b=0                 $ 2.1 kOhm
-XM7    si   vbn  vss  vss sg13_lv_nmos w=3.2u l=1u  ng=1  $ 40 uA, 80 uA steering range
-XM8    sr   vbn  vss  vss sg13_lv_nmos w=3.2u l=1u  ng=1
+XR7    si   vss  vss  rppd w=0.5u l=16u b=0                $ 8.4 kOhm, 29 to 31 uA over the corners
+XR8    sr   vss  vss  rppd w=0.5u l=16u b=0
 
 * wire loads
 Cw_vint vint vss 5f

@@ -28,7 +28,7 @@ proc main {} {
                 lappend row [format %.1f [record::figure $results $corner ${device}_ua_$ua]]
             }
             set saturated 1
-            foreach device {m5 m6 m7 m8} {
+            foreach device {m5 m6 m2} {
                 set margin [record::figure $results $corner ${device}_margin_mv_$ua]
                 lappend row [format %.0f $margin]
                 set worst_margin [expr {min($worst_margin, $margin)}]
@@ -36,16 +36,20 @@ proc main {} {
                     set saturated 0
                 }
             }
+            foreach node {si sr} {
+                lappend row [format %.0f [record::figure $results $corner ${node}_mv_$ua]]
+            }
             set worst_vos [expr {max($worst_vos, abs($vos))}]
             lappend row [expr {abs($vos) <= 10 && $saturated ? "met" : "missed"}]
             lappend rows $row
         }
         lappend text "The offset loop at $corner holds the figures below with nominal devices\
-            (drain currents of the injection pair, and VDS - VDsat of the four injection devices in mV)."
+            (drain currents of the injection pair, VDS - VDsat in mV of the injection pair and of\
+            the sense device on vint, and the voltage across the two tail resistors)."
         lappend text ""
         lappend text [record::table \
             {"I_pd (uA)" "Offset (mV)" "vint - vref (mV)" "I_M5 (uA)" "I_M6 (uA)"
-             M5 M6 M7 M8 Verdict} $rows]
+             M5 M6 "M2 sense" "si (mV)" "sr (mV)" Verdict} $rows]
         lappend text ""
         lappend text [format "Worst at %s: offset %.2f mV, saturation margin %.0f mV." \
             $corner $worst_vos $worst_margin]
