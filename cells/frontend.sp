@@ -9,6 +9,7 @@ Xbias   iref_n iref_p vbp vdd vss bias
 
 * input stage, signal and replica arms with the photodiode dummy
 Xrgc    in   sig  rep  pdref iref_n vbp vdd vss rgc_pair
+Xclamp  in   vdd  vss  input_clamp
 
 * shaping network, gain and output buffer
 Xsh1    sig  rep  s1p  s1n  iref_n vdd vss shaper1
