@@ -10,7 +10,7 @@ BENCHES  := ac pulse noise eye offset power loop rgc pdref
 TYPICAL  := build/typical
 
 .PHONY: all setup typical fit stimulus generated unit signoff test clean plots gds
-.PHONY: records sweep-photocurrent powerup sweep-iref noise-budget crossings
+.PHONY: records operating-points sweep-photocurrent powerup sweep-iref noise-budget crossings
 
 all: typical
 
@@ -103,7 +103,10 @@ plots: gds
 # runs at most two simulations at a time. The crossing configuration is also
 # part of `make signoff`; its target here prints the table of its figures.
 
-records: sweep-photocurrent powerup sweep-iref noise-budget
+records: operating-points sweep-photocurrent powerup sweep-iref noise-budget
+
+operating-points:
+	$(TCLSH) tcl/records/operating_points.tcl
 
 sweep-photocurrent:
 	$(TCLSH) tcl/records/sweep_photocurrent.tcl

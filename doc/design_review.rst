@@ -9,7 +9,9 @@ The plan of the front end was reviewed before design work by reviewers who
 had only the specification, its locked limits and the plan. Each finding was
 worked as a concrete failing case, the plan was then fixed, and every finding
 is tied to the bench, test or run that covers it. A second reading of the
-plan added cases S1 to S3. Status reflects the runs listed in section 4.
+plan added cases S1 to S3. The landed circuit was reviewed again by reading
+its netlists and waveforms and by runs outside CI, which gave findings L1 to
+L10. Status reflects the runs named in section 5.
 
 2. Findings of the first review
 ===============================
@@ -54,7 +56,8 @@ The first review's findings are listed in the following table.
        sink leaves saturation at ss_cold.
      - moderate
      - M1's gate bias comes from a replica of M1 at the target input level.
-     - rgc bench operating point (sink margin) at every corner.
+     - `make operating-points`: input sink margin 56 to 297 mV over the
+       corners.
    * - R5
      - Reading the eye reference without its zero level makes a 45 % eye
        read 71 %.
@@ -64,9 +67,10 @@ The first review's findings are listed in the following table.
    * - R6
      - A 0 V slicer decides at the data mean, not at d.
      - moderate
-     - The decision threshold is the zero level plus d*h(t_s); errors and
-       width at 0 V are printed beside it.
-     - eye bench figures at both thresholds, Tcl test of a shifted baseline.
+     - Superseded by L2. The limiting amplifier slices at 0 V, where the
+       eye of the landed chain is 0.87 UI wide at ss_cold. Errors and width
+       at the zero level plus d*h(t_s) are printed beside.
+     - eye bench figures at both thresholds, Tcl tests eye-1.6 to eye-1.9.
    * - R7
      - Transients started away from the loop's settled state step the mean
        and let the zero level drift.
@@ -77,13 +81,15 @@ The first review's findings are listed in the following table.
    * - R8
      - Fast transistors with wcs passives miss the ratio row.
      - moderate
-     - Run outside CI and listed.
-     - Not run yet (pending row corner_crossings).
+     - The reference law no longer follows the rppd sheet (L5), and the
+       crossings are run as a configuration of their own.
+     - signoff/crossings.toml, run by CI, every row met at six crossings.
    * - R9
      - The offset-loop tail adds ISI.
      - minor
-     - Loop corner 20 to 100 kHz, tail counted in isi_pct.
-     - loop bench corner at every corner, pulse bench.
+     - Tail counted in isi_pct. The loop corner is 190 to 310 kHz, below
+       the specification's 1 MHz.
+     - loop bench corner at every corner, pulse bench (isi at most 4.7 %).
    * - R10
      - The RGC loop gain is band-pass and crosses unity twice.
      - minor
@@ -93,15 +99,15 @@ The first review's findings are listed in the following table.
      - The offset relies on a DC loop gain the plan did not budget.
      - minor
      - DC loop gain of at least 10 budgeted, pmos sense pair of large area.
-     - offset bench, 30 samples. The DC loop gain reached is 3.2 to 6.7
-       (pending row offset_loop_dc_gain), and the offset row holds.
+     - loop bench at every corner: DC loop gain 48 to 106 once each copy
+       has its own reference (L3). offset bench, 30 samples at every corner.
    * - R12
      - The noise figure and its budget disagree.
      - minor
      - in_rms_na is the literal inoise integral, the output noise over the
        30 MHz transimpedance is printed beside it.
-     - noise bench at every corner. The per-source budget is not extracted
-       yet (pending row noise_contributions).
+     - noise bench at every corner, 100 points a decade (L7); per-source
+       budget by `make noise-budget`, recorded in the design notes.
    * - R13
      - The current ceilings exceed the power budget.
      - minor
@@ -137,7 +143,9 @@ table.
      - The core configuration must run the extracted core inside the full
        chain, with the other blocks as schematics, for those four rows at all
        four corners.
-     - Not built yet, the core is not drawn (pending row layout_core).
+     - Built. rgc_pair and shaper1 are drawn and carry their layout keys in
+       signoff/frontend.toml and signoff/crossings.toml, so every row runs
+       on the extracted core inside the chain at every corner.
    * - S2
      - The plan's tolerance study assumed three complex pairs, while the
        blocks make two pairs and three real poles.
@@ -152,19 +160,119 @@ table.
        ff_cold.
      - moderate
      - The iref pins are specified as 50 uA at 27 C, rising 1670 ppm/K (the
-       mean of a PTAT and a constant reference) and inverse to the rppd
-       sheet, within +-5 %. Every bench uses that law through one fixture.
-       The shapers set Q through gm*R products, and the slope was chosen
-       on the pulse bench: a full PTAT slope left ss_cold at a ratio error
-       of 0.091, a constant current left ff_cold at 0.082, and the half
-       slope gives 0.053 and 0.066.
-     - Every bench. The tolerance sweep is not run yet (pending row
-       iref_tolerance).
+       mean of a PTAT and a constant reference), within +-5 %. The first
+       landing made the current inverse to the rppd sheet; since L5 it is
+       independent of the sheet. Every bench uses the law through one
+       fixture.
+     - Every bench; the tolerance sweep by `make sweep-iref`, recorded in
+       the design notes.
 
-4. Status
+4. Findings of the review of the first landing
+===============================================
+
+The findings on the landed circuit are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - At ss_cold the injection devices drained into the RGC inputs at
+       0.34 V and left saturation. The offset reached 17.7 mV dark and
+       57.8 mV at the data mean, and the range ended at 17.5 uA.
+     - serious
+     - The loop injects at the RGC outputs (0.87 to 1.07 V). The injection
+       pair has resistor tails and the integrator a lower level, so the
+       pair and the sense device stay saturated to 50 uA at ss_cold. The
+       sense pair has 32 um2 a device.
+     - offset row (30 samples) and own row offset_data_mean at the four
+       corners; `make sweep-photocurrent`, 0 to 50 uA at tt and ss_cold.
+   * - L2
+     - A die with +47 mV offset decided all zeros wrong at 0 V, while
+       bit_errors, taken at a threshold from the same run, read 0.
+     - serious
+     - bit_errors counts errors at 0 V at the phase a 0 V slicer would
+       pick. Errors at the zero level plus d*h(t_s) are printed beside as
+       errors_depressed.
+     - rows function_typical and function; Tcl tests eye-1.6 (32 errors
+       with the baseline 1.1 amplitudes low) and eye-1.8 (every zero wrong
+       with the baseline 0.6 amplitudes high).
+   * - L3
+     - The loop bench's two chains shared one reference, so each ran at half
+       current and the DC loop gain read 3.2 to 6.7.
+     - serious
+     - One reference per copy. The copy's transimpedance is printed
+       (zt_copy_dbohm) and equals the ac bench's within 0.1 dB. The pending
+       item on the DC loop gain is dropped. The loop is now broken by a
+       series voltage at the sense inputs, because the inductor and 1 F
+       break became ill-conditioned with the extracted core.
+     - loop bench at the four corners: DC loop gain 48 to 106, margin 70 to
+       82 deg, corner 190 to 310 kHz.
+   * - L4
+     - The dummy returned to vss, so 10 mV on the photodiode cathode net
+       reached the input alone, 1.2 to 2.2 uA at 90 MHz.
+     - moderate
+     - New port pdref for the dummy's return, tied to the cathode net. Every
+       bench returns Cpd and pdref to one net.
+     - pdref bench, own row pdref_rejection (at most 10 uA, Cpd 0.2, 0.3 and
+       0.4 pF, every corner). The limit is explained in the design notes.
+   * - L5
+     - The ratio row missed at ff 1.14 V 85 C wcs (0.090) and at ss 1.26 V
+       -40 C bcs (0.083), where R and C_mos spreads add.
+     - serious
+     - The reference current no longer follows the rppd sheet, so each
+       feedback pair's w0 = sqrt(1 + L0)/tau moves less with the sheet than
+       R*C does. That first attempt met the row at every crossing, so no
+       second attempt was needed.
+     - signoff/crossings.toml: pulse, ac, rgc and eye rows at six
+       crossings on the extracted core, run by CI.
+   * - L6
+     - t_s on a 5 ps grid moved each ratio by up to 0.004.
+     - minor
+     - t_s and h(t_s) come from a least-squares parabola through the
+       simulated points within 10 ps of the highest.
+     - pulse bench; Tcl tests pulse-2.8 (peak 2.3 ps past a grid point) and
+       pulse-2.9.
+   * - L7
+     - 20 points a decade read the noise integral 4 % high.
+     - minor
+     - 100 points a decade.
+     - noise bench.
+   * - L8
+     - The offset-loop sense tail ran in triode, against its comment.
+     - minor
+     - Comment and budget corrected. The tail is a triode pmos of about
+       30 kOhm, 1.5 uA a leg, which the loop tolerates because only the
+       pair's current matters.
+     - `make operating-points` table in the design notes.
+   * - L9
+     - Before the references arrive the input sink is off, and the
+       photocurrent charges the input far above the kit's limits.
+     - minor
+     - A pmos clamp (input_clamp) opens above about 0.8 V, with its gate
+       at 0.25 V from a divider on the supply. It stays 0.3 V below
+       threshold in use.
+     - `make powerup` at tt and ss_cold: input at most 0.92 V, settled 5
+       to 6 us after the references.
+   * - L10
+     - `make plots` failed on a new machine, and `make` printed no progress
+       and no limits.
+     - minor
+     - tools/setup.sh (`make setup`) installs every distribution package,
+       gnuplot included, and .ci/run calls it. `make` prints a line per
+       bench and joins signoff's own tables, with limit and status.
+     - CI on a fresh clone.
+
+5. Status
 =========
 
-Figures above come from the schematic sign-off run named in the README. Every
-locked row that has a bench is met on the schematic at the four corners. R1
-is covered on the schematic only; its extracted form waits for the drawn core
-(S1), and R8 for the crossing runs.
+Figures above come from the sign-off run named in the README and from the
+records named in the design notes. Every locked row that has a bench is met
+on the extracted core at the four corners, and the crossing configuration
+holds the ratio, ISI, transimpedance, stability, eye and function rows at
+six crossings. The model and its agreement row remain open.

@@ -18,8 +18,9 @@ set groups {
     {M1               "signal arm"                  {xfe.xrgc.xm1s}}
     {M1               "replica arm"                 {xfe.xrgc.xm1r}}
     {"RGC other"      "CSH and Cdum"                {xfe.xrgc.xcshs xfe.xrgc.xcshr xfe.xrgc.xcdum}}
+    {"RGC other"      "input clamp"                 {xfe.xclamp.*}}
     {injection        "M5, M6 pair"                 {xfe.xloop.xm5 xfe.xloop.xm6}}
-    {injection        "M7, M8 tails"                {xfe.xloop.xm7 xfe.xloop.xm8}}
+    {injection        "R7, R8 tails"                {xfe.xloop.xr7 xfe.xloop.xr8}}
     {injection        "Rdeg"                        {xfe.xloop.xrdeg}}
     {"bias legs"      "reference mirrors"           {xfe.xbias.*}}
     {"bias legs"      "booster bias leg"            {xfe.xrgc.xp2b xfe.xrgc.xm2b}}
