@@ -5,88 +5,46 @@ Skova-Shaper design notes
 1. Operating points
 ===================
 
-The levels below come from one operating-point run of the whole front end on
-its schematics (the circuit of benches/offset.sp, dark photodiode, Cpd
-0.3 pF, the bias law of benches/fixture.sp), at each locked corner, outside
-CI. Margins are V_DS minus the model's
-saturation voltage (vdss) of the named device.
+The levels below come from `make operating-points` on commit 1a31eba: one
+operating-point run of the whole front end on its schematics (dark
+photodiode, Cpd 0.3 pF, the reference law of benches/fixture.sp) at each
+locked corner, outside CI. Margins are V_DS minus the model's saturation
+voltage (vdss) of the named device.
 
-.. list-table::
-   :header-rows: 1
+======================================  =====  ======  =======  =======
+Node or margin                          tt     ss_hot  ss_cold  ff_cold
+======================================  =====  ======  =======  =======
+RGC input in (V)                        0.427  0.359   0.336    0.491
+RGC output sig (V)                      0.974  0.877   0.926    1.071
+shaper1 node xp (V)                     0.992  0.901   0.949    1.085
+gain output gp (V)                      1.085  1.005   1.033    1.164
+output common mode (V)                  0.573  0.480   0.452    0.661
+integrator vint (V)                     0.547  0.581   0.666    0.522
+RGC input sink margin (mV)              179    56      140      297
+shaper1 input tail margin (mV)          187    21      128      349
+shaper1 forward tail margin (mV)        202    39      147      361
+shaper1 feedback tail margin (mV)       161    -5      108      324
+shaper2 feedback tail margin (mV)       158    -8      105      321
+gain first tail margin (mV)             190    25      133      350
+buffer sink margin (mV)                 326    178     256      467
+injection device margin (mV)            610    475     567      750
+sense device margin (mV)                357    232     207      468
+shaper1 output capacitor VGS - VT (mV)  746    650     619      842
+======================================  =====  ======  =======  =======
 
-   * - Node or margin
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_cold
-   * - RGC input ``in`` (V)
-     - 0.418
-     - 0.335
-     - 0.359
-     - 0.474
-   * - RGC output ``sig`` (V)
-     - 0.979
-     - 0.951
-     - 0.906
-     - 1.058
-   * - shaper1 internal node ``xp`` (V)
-     - 0.992
-     - 0.963
-     - 0.921
-     - 1.067
-   * - gain output ``gp`` (V)
-     - 1.085
-     - 1.041
-     - 1.018
-     - 1.153
-   * - output common mode (V)
-     - 0.573
-     - 0.463
-     - 0.497
-     - 0.646
-   * - RGC input sink margin (mV)
-     - 170
-     - 145
-     - 68
-     - 273
-   * - shaper1 input tail margin (mV)
-     - 192
-     - 161
-     - 65
-     - 322
-   * - shaper1 feedback tail margin (mV)
-     - 161
-     - 133
-     - 34
-     - 292
-   * - gain first tail margin (mV)
-     - 190
-     - 157
-     - 63
-     - 318
-   * - buffer sink margin (mV)
-     - 326
-     - 273
-     - 206
-     - 444
-   * - injection device margin (mV)
-     - 38
-     - -59
-     - -36
-     - 107
-
-The headroom of the plan holds at ss_cold: every sink in the signal path is
-saturated with at least 130 mV, and the buffer output stays at 0.46 V. The
-bias current rises with temperature, so every resistor drop grows by 9.5 % at
-85 C, and ss_hot is the tightest corner for the shaper tails (34 mV at the
-feedback tail). The offset-loop injection devices sit at the edge of
-saturation at both slow corners. The output common mode reaches 0.646 V at
-ff_cold, above the 0.6 V of the interface. These points are open for the
-corner work.
-
-Every shaping capacitor is an nmos device whose gate sits between 0.90 V and
-1.16 V over the corners, at least 0.35 V above threshold, so all of them stay
-in strong inversion.
+Every sink in the signal path is saturated at tt, ss_cold and ff_cold with
+at least 105 mV. At ss_hot the feedback tails of both shapers sit 5 and
+8 mV into triode and shaper1's input tail has 21 mV. Since the reference
+current no longer follows the rppd sheet, it is not lowered at wcs, so every
+load drop grows there. Every row holds at ss_hot on the extracted core, and
+the item stays open in signoff/pending (tail_headroom). A
+temperature-constant reference current gave those tails 26 to 29 mV at
+ss_hot, but moved the ratio error to 0.079 at ss 1.26 V -40 C bcs and
+0.073 at ff 1.14 V 85 C wcs (pulse bench on the drawn core, outside CI), so
+the half-PTAT slope was kept. The output common
+mode reaches 0.661 V at ff_cold, above the 0.6 V of the interface (pending
+row output_common_mode). Every shaping capacitor is an nmos device at least
+0.6 V above threshold, so all of them stay in strong inversion.
 
 2. Design failures and their fixes
 ==================================
@@ -170,33 +128,291 @@ Gate filter of the RGC sink raised the noise
   0.4 MHz, but its own resistor noise below the corner raised the 10 kHz to
   1 GHz integral. The filter was removed.
 
-Offset-loop DC gain below its budget
-  Lowering the chain gain for linearity left the loop's DC gain at 3.2 to
-  6.7, against 10 in the plan. Longer sense devices lowered it further. The
-  offset row still holds at 7.1 mV (3 sigma), and the item stays on the
-  pending list.
-
 Ratio row missed at ss_cold with a PTAT bias
   With fully PTAT references the current at -40 C is 22 % low, the chain ran
   about 12 % slow at ss_cold and r+ reached 0.34 (ratio error 0.091). A
   temperature-constant current moved the miss to ff_cold (0.082). The
-  reference law is now the mean of the two, which gives 0.053 at ss_cold and
-  0.066 at ff_cold.
+  reference law is now the mean of the two, which gave 0.053 at ss_cold and
+  0.066 at ff_cold. The crossings later made the current independent of the
+  rppd sheet as well (section 3.5).
 
-3. Schematic conventions
+Offset loop out of range on slow dice
+  The injection devices drained into the RGC inputs, which sit at 0.34 V at
+  ss_cold, so they left saturation, and the offset reached 17.7 mV at the
+  corner's 30 dice. The loop now sinks from the RGC outputs (0.87 to
+  1.07 V). Moving the injection there first left the data-mean offset at
+  11.5 mV at ss_cold, because the integrator gain was only about 9 with the
+  sense device near triode. A lower integrator level fixed that, but the
+  nmos sinks under the injection pair then ran out of headroom at ss_hot,
+  and the photocurrent sweep showed the sense device leaving saturation
+  above 30 uA at ss_cold. The injection pair now has rppd tails (about
+  30 uA), which need no saturation voltage, so the integrator level could
+  drop further. The sweep of section 3.1 holds the sense device 89 mV above
+  saturation at 50 uA.
+
+Injection drains slowed the RGC output pole
+  The wide injection devices added about 20 fF to each RGC output, which
+  moved the output pole from 1.67 to 1.38 GHz and the ss_hot ratio error
+  from 0.044 to 0.061. The RGC shaping capacitor was reduced by the same
+  capacitance.
+
+RGC loop gain read a turn away
+  The RGC loop gain is now taken without cutting a wire (two node
+  injections at the input and at M1's gate), so that the bench runs on the
+  extracted cell. Its phase at 1 kHz sits near -105 deg, where other paths
+  than the coupling capacitors lead, and unwrapping from there ended a full
+  turn low (margin -277 deg). The phase is now anchored where the loop
+  gain peaks, which a Tcl test on an all-pass band-pass loop covers.
+
+Offset-loop gain garbled on the extracted core
+  The first loop bench broke the loop with a 1 kH inductor and fed the
+  test signal through 1 F. With the extracted core the matrix became
+  ill-conditioned (admittances 15 decades apart), and the loop gain above
+  200 kHz was noise, with a dozen false crossings. The loop is now opened
+  by a series voltage at each sense input, which is exact to 0.1 % because
+  the buffer's 100 Ohm drives the prefilter's 0.25 MOhm.
+
+Drawn wiring slowed shaper1 and the RGC output
+  The extraction put 23 to 24 fF on xp and xn and 18 fF on outp and outn,
+  against 3 and 5 fF estimated, which moved shaper1's pole pair from 1.26
+  to 1.19 GHz and r+ at ss_hot by 0.017. The RGC outputs carry 18 to 21 fF
+  of wiring. Each MOS shaping capacitor on those nodes was reduced by the
+  extracted wiring (section 3.6), not trimmed on the bench.
+
+Input charged far above the supply at power-up
+  Until the references arrive the input sink is off, and the photocurrent
+  has no way out of the input, which the power-up record showed at 5.5 V.
+  The input clamp, a pmos from the input to vss with its gate at 0.25 V
+  from a divider on the supply, now holds it below 0.92 V (section 3.2).
+
+Cathode-net rejection row set below its own floor
+  The first limit of the pdref row, 8 uA, missed at the ss corners with
+  Cpd 0.2 pF (8.9 uA). The residual is the current through the difference
+  of Cpd and the dummy, omega * (Cpd - Cdum) * 10 mV, and the cmim corner
+  moves the dummy by 10 %, so the floor at 1 GHz is 8.2 uA. The limit is
+  now 10 uA, a quarter of the 40 uA signal, and the old return to vss
+  (about 25 uA at 1 GHz) still fails it.
+
+3. Records outside CI
+=====================
+
+3.1 Offset loop over DC photocurrent
+------------------------------------
+
+`make sweep-photocurrent` on commit 1a31eba (schematic, nominal devices) steps
+the DC photocurrent from 0 to 50 uA at tt and ss_cold. The offset and the
+headroom of the loop at tt are listed in the following table.
+
+=========  ===========  ================  =========  =========  ===  ===  ========  =======  =======  =======
+I_pd (uA)  Offset (mV)  vint - vref (mV)  I_M5 (uA)  I_M6 (uA)  M5   M6   M2 sense  si (mV)  sr (mV)  Verdict
+=========  ===========  ================  =========  =========  ===  ===  ========  =======  =======  =======
+0          0.36         -0.4              29.7       29.9       610  610  357       246      246      met
+5          0.58         12.1              32.7       28.0       604  610  344       253      249      met
+10         0.79         24.4              35.7       26.2       598  609  332       260      251      met
+15         1.01         36.7              38.7       24.5       592  609  319       268      254      met
+20         1.23         48.9              41.7       22.7       585  608  307       275      257      met
+25         1.45         61.1              44.8       20.9       579  607  295       283      260      met
+30         1.68         73.3              47.8       19.2       572  606  283       291      263      met
+35         1.92         85.6              50.9       17.5       565  605  270       299      267      met
+40         2.16         98.1              54.0       15.8       558  604  258       307      270      met
+45         2.42         110.7             57.1       14.2       550  602  245       315      274      met
+50         2.69         123.5             60.3       12.6       542  600  232       324      278      met
+=========  ===========  ================  =========  =========  ===  ===  ========  =======  =======  =======
+
+The same sweep at ss_cold is listed in the following table.
+
+=========  ===========  ================  =========  =========  ===  ===  ========  =======  =======  =======
+I_pd (uA)  Offset (mV)  vint - vref (mV)  I_M5 (uA)  I_M6 (uA)  M5   M6   M2 sense  si (mV)  sr (mV)  Verdict
+=========  ===========  ================  =========  =========  ===  ===  ========  =======  =======  =======
+0          0.12         -0.1              29.5       29.5       567  567  207       266      266      met
+5          0.29         11.6              32.5       27.7       561  568  195       273      268      met
+10         0.46         23.3              35.4       25.8       555  568  184       280      270      met
+15         0.63         34.8              38.4       23.9       549  568  172       288      273      met
+20         0.81         46.3              41.4       22.1       543  568  160       296      275      met
+25         1.00         57.9              44.4       20.2       536  568  149       303      278      met
+30         1.19         69.5              47.4       18.4       530  567  137       311      281      met
+35         1.40         81.2              50.4       16.6       523  566  125       319      284      met
+40         1.61         93.0              53.4       14.9       515  566  113       328      287      met
+45         1.84         105.0             56.5       13.2       508  564  101       336      291      met
+50         2.09         117.3             59.6       11.5       500  563  89        345      295      met
+=========  ===========  ================  =========  =========  ===  ===  ========  =======  =======  =======
+
+With 30 mismatch samples the offset row holds 6.9 to 7.8 mV dark and 7.3 to
+8.3 mV at the data mean over the four corners (run of the README).
+
+3.2 Power-up
+------------
+
+`make powerup` on commit 1a31eba (drawn core extracted) ramps vdd in 1 us,
+lets both references arrive 2 us later in 200 ns and keeps 40 uA of
+photocurrent flowing from the start. Its figures are listed in the following
+table.
+
+=======  =============  =======  ================  ================  =================  =============
+Corner   max v(in) (V)  at (us)  max VGS sink (V)  max VGD sink (V)  final output (mV)  settling (us)
+=======  =============  =======  ================  ================  =================  =============
+tt       0.86           3.00     0.514             0.76              2.16               4.9
+ss_cold  0.92           3.03     0.543             0.79              1.61               3.94
+=======  =============  =======  ================  ================  =================  =============
+
+The kit's SG13G2 Process Specification (section 2.1, NMOS) gives a gate
+voltage of at most 1.65 V and a drain breakdown of at least 2.0 V for the
+thin-oxide devices, so both corners are within the limits. Without the
+input clamp the input reached 5.5 V at tt in the same record.
+
+3.3 Reference current tolerance
+-------------------------------
+
+`make sweep-iref` on commit 1a31eba (drawn core extracted) scales both
+reference currents by 0.95, 1 and 1.05 and runs the pulse and ac benches at
+the locked corners and the crossings. The figures are listed in the
+following table.
+
+===========  =====  ===========  ============  =======  ==========  =========  ====
+Corner       Scale  ratio_error  ratio_spread  isi (%)  Zt (dBOhm)  Peak (mV)  Rows
+===========  =====  ===========  ============  =======  ==========  =========  ====
+tt           0.95   0.028        0.021         3.34     66.3        55.1       met
+tt           1.00   0.036        0.020         3.41     67.2        61.8       met
+tt           1.05   0.044        0.019         3.41     67.9        68.6       met
+ss_hot       0.95   0.036        0.022         3.71     68.7        71.9       met
+ss_hot       1.00   0.022        0.020         3.74     69.5        80.0       met
+ss_hot       1.05   0.030        0.019         3.71     70.3        88.3       met
+ss_cold      0.95   0.028        0.021         4.81     70.5        85.7       met
+ss_cold      1.00   0.013        0.020         4.76     71.3        94.9       met
+ss_cold      1.05   0.020        0.018         4.63     72.0        104.3      met
+ff_cold      0.95   0.038        0.021         3.12     64.1        43.4       met
+ff_cold      1.00   0.046        0.019         3.21     65.0        48.8       met
+ff_cold      1.05   0.053        0.018         3.25     65.9        54.4       met
+ff_hot_wcs   0.95   0.061        0.020         3.31     68.5        68.4       met
+ff_hot_wcs   1.00   0.046        0.019         3.44     69.3        76.1       met
+ff_hot_wcs   1.05   0.031        0.018         3.49     70.1        83.9       met
+ss_cold_bcs  0.95   0.054        0.022         3.20     64.4        46.1       met
+ss_cold_bcs  1.00   0.062        0.020         3.19     65.3        51.8       met
+ss_cold_bcs  1.05   0.069        0.019         3.13     66.1        57.7       met
+ff_hot_bcs   0.95   0.046        0.021         2.34     62.3        35.3       met
+ff_hot_bcs   1.00   0.054        0.020         2.47     63.2        39.8       met
+ff_hot_bcs   1.05   0.062        0.019         2.54     64.0        44.5       met
+sf_cold      0.95   0.024        0.022         3.92     67.1        59.7       met
+sf_cold      1.00   0.028        0.021         3.96     67.9        66.8       met
+sf_cold      1.05   0.036        0.019         3.93     68.7        74.1       met
+fs_cold      0.95   0.038        0.022         3.90     67.0        58.4       met
+fs_cold      1.00   0.022        0.021         4.00     67.8        65.3       met
+fs_cold      1.05   0.027        0.019         4.01     68.6        72.4       met
+tt_hot       0.95   0.037        0.023         2.91     65.2        48.2       met
+tt_hot       1.00   0.036        0.022         3.04     66.0        54.1       met
+tt_hot       1.05   0.043        0.020         3.09     66.9        60.2       met
+===========  =====  ===========  ============  =======  ==========  =========  ====
+
+The transimpedance at ff 1.26 V 85 C bcs with 0.95 of the current, 62.3 dBOhm,
+is the closest any figure comes to its limit. On the schematic before the
+core was drawn the same sweep missed the ratio row at ff 1.14 V 85 C wcs with
+0.95 of the current (0.088). The drawn core lowers r+ by about 0.03.
+
+3.4 Noise by source
+-------------------
+
+`make noise-budget` on commit 1a31eba (schematic, ss_hot, Cpd 0.4 pF, 10 kHz
+to 1 GHz) refers each device's output noise to the input through the 30 MHz
+transimpedance. The groups add up in power as listed in the following table.
+
+============  ==============  =========
+Group         Input (nA rms)  Share (%)
+============  ==============  =========
+RD            157.4           16.9
+input sink    163.9           18.3
+booster       112.3           8.6
+M1            32.5            0.7
+RGC other     5.2             0.0
+injection     90.2            5.5
+bias legs     10.3            0.1
+offset loop   64.1            2.8
+later stages  261.9           46.8
+bench         20.1            0.3
+total         383.0           100.0
+============  ==============  =========
+
+These add up to the bench's output noise over the transimpedance (383 nA).
+The locked row's figure, the integral of the input-referred density, is
+493 nA on the schematic and 500 nA on the extracted core. The input stage
+is within its budget (RD, sink, booster and M1 about 265 nA for both arms),
+while shaper1 (198 nA) and shaper2 (151 nA) far exceed the 80 nA budgeted
+for all later stages. Their degenerated input pairs see only the RGC's
+1 kOhm gain, so the stretch row of 450 nA would need a quieter first
+shaper.
+
+3.5 Corner crossings
+--------------------
+
+signoff/crossings.toml runs the pulse, ac, rgc and eye benches at six
+crossings of the specification's ranges, with the drawn core extracted, and
+is part of CI. The first attempt at the crossings, the reference law made
+independent of the rppd sheet, met every row there, so no second attempt
+was needed. On the earlier law the pulse bench gave ratio errors of 0.090
+at ff 1.14 V 85 C wcs and 0.083 at ss 1.26 V -40 C bcs. The figures of the
+run on commit 1a31eba (`make crossings`) are listed in the following table.
+
+===========  ===========  ============  =======  ===============  =======  =============  =======  ============  ========  ===========  ===========
+Corner       ratio_error  ratio_spread  isi (%)  Zt 0.2p (dBOhm)  Zt 0.4p  PM 0.2p (deg)  PM 0.4p  Eye 0.2p (%)  Eye 0.4p  Errors 0.2p  Errors 0.4p
+===========  ===========  ============  =======  ===============  =======  =============  =======  ============  ========  ===========  ===========
+ff_hot_wcs   0.046        0.019         3.44     69.3             69.3     83.0           84.1     97.7          96.8      0            0
+ss_cold_bcs  0.062        0.020         3.19     65.3             65.3     80.1           81.8     97.7          97.0      0            0
+ff_hot_bcs   0.054        0.020         2.47     63.2             63.2     85.8           87.9     98.3          97.6      0            0
+sf_cold      0.028        0.021         3.96     67.9             67.9     79.4           80.6     97.2          96.3      0            0
+fs_cold      0.022        0.021         4.00     67.8             67.8     80.8           82.0     97.2          96.3      0            0
+tt_hot       0.036        0.022         3.04     66.0             66.0     85.6           87.1     98.0          97.1      0            0
+===========  ===========  ============  =======  ===============  =======  =============  =======  ============  ========  ===========  ===========
+
+3.6 Extracted against schematic pulse
+-------------------------------------
+
+The pulse bench at ss_hot gives the half-bit ratios below (Cpd 0.3 pF), each
+from a `signoff sim` run during the layout work. The first column is the
+schematic before drawing, with estimated wiring capacitors, the second the
+extracted core at the same sizes for shaper1 only, and the third the
+extracted core after both cells' capacitors were resized by their extracted
+wiring.
+
+=============  ===================  =======================  ==================
+Figure         schematic, estimate  shaper1 drawn, unsized   drawn core, resized
+=============  ===================  =======================  ==================
+r-             0.226                0.240                    0.236
+r+             0.299                0.309                    0.265
+ratio_error    0.050                0.061                    0.022
+ratio_spread   0.018                0.018                    0.020
+isi (%)        2.2                  2.3                      3.7
+=============  ===================  =======================  ==================
+
+Extraction moved r+ by more than 0.01, so the chain was refitted and
+resized rather than trimmed. The capacitors on xp, xn, outp, outn and the
+RGC outputs lost the extracted wiring capacitance. The ac bench's input
+current on the extracted cell puts the RGC input pair at about 2.6 to
+3.0 GHz (Q 0.7 to 0.85), against 3.7 to 3.9 GHz on the schematic, because
+the booster loop gain fell 12 % with 23 to 25 fF on its gate, drain and M1
+gate nodes. A refit with that pair (2.6 GHz, Q 0.8) found different poles
+with the same worst E (1.59e-2 against 1.61e-2), while the built poles
+with the extracted pair give a ratio error of 0.052 over the corner factors,
+better than 0.060 with the schematic pair. The shaping poles were therefore
+kept, and fit/chain.tcl still holds the schematic pair. The lower input pair
+raises ratio_spread from 0.011 to 0.020, against its 0.03 limit.
+
+4. Schematic conventions
 ========================
 
 Every MOS is placed through the kit's sg13_lv wrapper, which computes the
 junction areas and perimeters (as, ad, ps, pd) from w, ng, z1 and z2 when they
-are left at zero, so no device is simulated without junctions. Wiring is
-estimated with Cw capacitors of 2 to 15 fF on the block nodes and 6 fF for
-each connection between blocks, which the drawn core will replace with
-extracted capacitance. Resistors are rppd or rhigh and capacitors cap_cmim or
-nmos devices in inversion everywhere inside the front end.
+are left at zero, so no device is simulated without junctions. The drawn
+cells (rgc_pair, shaper1) carry no wiring capacitors, as their extraction
+supplies them. The other blocks estimate wiring with Cw capacitors of 2 to
+15 fF on the block nodes and 6 fF for each connection between blocks.
+Resistors are rppd or rhigh and capacitors cap_cmim or nmos devices in
+inversion everywhere inside the front end.
 
-4. Tool notes
+5. Tool notes
 =============
 
 ngspice's ``meas tran ... avg v(a,b)`` does not accept a differential node
 pair, so the benches form the difference with ``let`` first. A control-loop
-variable inside a file name needs braces (``pulse_{$cpd}.dat``).
+variable inside a file name needs braces (``pulse_{$cpd}.dat``). Device
+parameters in a transient need their own ``save`` line. In the extracted
+netlist devices are renumbered, so benches that run on the drawn cells
+probe nets only.
