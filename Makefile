@@ -21,7 +21,7 @@ setup:
 
 # ------------------------------------------------------------------ main job
 
-typical: fit
+typical: fit gds
 	@mkdir -p $(TYPICAL)
 	@for bench in $(BENCHES); do \
 	    echo "== bench $$bench at tt"; \

@@ -6,7 +6,7 @@ set terminal pngcairo size 640,400 font ",10"
 set grid
 
 set output "doc/pulse.png"
-set title "Isolated pulse at tt, schematic, against the target h_o(t)"
+set title "Isolated pulse at tt, drawn core extracted, against the target h_o(t)"
 set xlabel "time from t_s (bits of 0.8 ns)"
 set ylabel "h(t) / h(t_s)"
 set xrange [-2:4]
@@ -16,7 +16,7 @@ plot "build/plots/target.txt"    using 1:2 with lines lw 2 dt 2 title "target h_
      "build/plots/pulse_0.4p.txt" using 1:2 with lines lw 1.5 title "Cpd 0.4 pF"
 
 set output "doc/eye.png"
-set title "RZ PRBS7 eye at tt, Cpd 0.3 pF, schematic"
+set title "RZ PRBS7 eye at tt, Cpd 0.3 pF, drawn core extracted"
 set xlabel "time (bits)"
 set ylabel "differential output (mV)"
 set xrange [0:2]
