@@ -159,6 +159,21 @@ proc polemeas::roots {coefficients} {
 # Stage poles
 # ------------------------------------------------------------------------------
 
+# Stage transfer, output over input point by point. Returns {re im} lists.
+proc polemeas::transfer {out_re out_im in_re in_im} {
+    if {[llength $out_re] != [llength $in_re]} {
+        error "polemeas: output and input differ in length"
+    }
+    set re {}
+    set im {}
+    foreach a $out_re b $out_im c $in_re d $in_im {
+        lassign [cdiv [list $a $b] [list $c $d]] x y
+        lappend re $x
+        lappend im $y
+    }
+    return [list $re $im]
+}
+
 # Returns a dict: gain, poles (list of {kind f0_ghz q}), sorted by f0.
 # Conjugate roots give one pair, real roots one real pole each.
 proc polemeas::stage {frequencies re im order low high} {

@@ -80,4 +80,12 @@ test polemeas-2.2 {too few points in the band} -body {
     polemeas::stage $f $re $im 3 1e9 1.1e9
 } -returnCodes error -match glob -result {*points between*}
 
+test polemeas-3.1 {transfer divides point by point} -body {
+    polemeas::transfer {1.0 0.0} {1.0 2.0} {1.0 2.0} {-1.0 0.0}
+} -result {{0.0 0.0} {1.0 1.0}}
+
+test polemeas-3.2 {transfer of lists that differ in length} -body {
+    polemeas::transfer {1.0 0.0} {1.0 2.0} {1.0} {-1.0}
+} -returnCodes error -match glob -result {*differ in length*}
+
 cleanupTests

@@ -27,13 +27,7 @@ proc acpost::main {} {
         lassign $stage name before order low high
         lassign [wave::complex $data $name] out_re out_im
         lassign [wave::complex $data $before] in_re in_im
-        set re {}
-        set im {}
-        foreach a $out_re b $out_im c $in_re d $in_im {
-            lassign [polemeas::cdiv [list $a $b] [list $c $d]] x y
-            lappend re $x
-            lappend im $y
-        }
+        lassign [polemeas::transfer $out_re $out_im $in_re $in_im] re im
         set result [polemeas::stage $frequencies $re $im $order $low $high]
         lappend figures ${name}_gain [dict get $result gain]
         set n 0

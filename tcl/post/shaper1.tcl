@@ -13,13 +13,7 @@ proc shaper1_post {} {
     set data [wave::read [file join [post::folder] shaper1_ac.dat] frequency]
     lassign [wave::complex $data vout] out_re out_im
     lassign [wave::complex $data vin] in_re in_im
-    set re {}
-    set im {}
-    foreach a $out_re b $out_im c $in_re d $in_im {
-        lassign [polemeas::cdiv [list $a $b] [list $c $d]] x y
-        lappend re $x
-        lappend im $y
-    }
+    lassign [polemeas::transfer $out_re $out_im $in_re $in_im] re im
     set result [polemeas::stage [wave::x $data] $re $im 2 1e7 4e9]
     set poles [dict get $result poles]
     if {[llength $poles] != 1 || [lindex $poles 0 0] ne "pair"} {

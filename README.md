@@ -66,15 +66,15 @@ resistor. Every bench applies the law through benches/fixture.sp.
 The offset loop holds the mean of the differential output at 0 V, and the
 limiting amplifier decides at 0 V. The function rows count errors there; the
 zero level sits about 0.37·h(t_s) below 0 V for RZ PRBS7, and the eye at 0 V
-is 0.87 bit wide at ss_cold, Cpd 0.4 pF. The output common mode is 0.45 to
+is 0.86 bit wide at ss_cold, Cpd 0.4 pF. The output common mode is 0.45 to
 0.66 V over the corners. pdref must be tied to the photodiode's cathode net,
 so that a disturbance there reaches both arms alike.
 
 ## 3. Results
 
 The following table gives every locked row as measured by
-`signoff run signoff/frontend.toml` on commit 1a31eba with the design notes
-of 2026-12-23 (the circuits of the CI run named below), at tt, ss_hot,
+`signoff run signoff/frontend.toml` on commit d1394a9
+(the circuits of the CI run named below), at tt, ss_hot,
 ss_cold and ff_cold. rgc_pair and shaper1 are simulated as extracted layout
 (Magic, C only) inside the chain, the other blocks as schematics, which
 signoff labels "on the schematic". The verdict was SIGNOFF OPEN: the model's
