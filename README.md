@@ -73,12 +73,13 @@ so that a disturbance there reaches both arms alike.
 ## 3. Results
 
 The following table gives every locked row as measured by
-`signoff run signoff/frontend.toml` on commit d1394a9
-(the circuits of the CI run named below), at tt, ss_hot,
-ss_cold and ff_cold. rgc_pair and shaper1 are simulated as extracted layout
-(Magic, C only) inside the chain, the other blocks as schematics, which
-signoff labels "on the schematic". The verdict was SIGNOFF OPEN: the model's
-agreement row stands in signoff/pending, and nothing is signed off yet.
+`signoff run signoff/frontend.toml` at tt, ss_hot, ss_cold and ff_cold, as
+`.ci/run` (`make test`) runs it on a clean clone of this commit; the same
+figures came from the run on commit d1394a9, whose circuits are unchanged.
+rgc_pair and shaper1 are simulated as extracted layout (Magic, C only) inside
+the chain, the other blocks as schematics, which signoff labels "on the
+schematic". The verdict is SIGNOFF OPEN: the model's agreement row stands in
+signoff/pending, and nothing is signed off yet.
 
 | Row | Limit | Worst | Where | Range over the runs | Status |
 |---|---|---|---|---|---|
