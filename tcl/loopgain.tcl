@@ -56,7 +56,8 @@ proc loopgain::measure {frequencies re im} {
     # equally likely, while the peak of a negative-feedback loop lies within
     # 180 degrees of zero.
     set phases [phase $re $im]
-    set top [lsearch -exact -real $logs [tcl::mathfunc::max {*}$logs]]
+    set highest [tcl::mathfunc::max {*}$logs]
+    set top [lsearch -exact -real $logs $highest]
     set turns [expr {round([lindex $phases $top] / 360.0)}]
     set phases [lmap p $phases {expr {$p - 360.0 * $turns}}]
 
@@ -88,7 +89,7 @@ proc loopgain::measure {frequencies re im} {
     }
 
     set last [lindex $crossings end]
-    set peak [expr {exp([tcl::mathfunc::max {*}$logs])}]
+    set peak [expr {exp($highest)}]
     return [dict create \
         dc_gain   [expr {exp([lindex $logs 0])}] \
         peak_gain $peak \

@@ -4,6 +4,7 @@
 
 source [file join [file dirname [info script]] target.tcl]
 source [file join [file dirname [info script]] wave.tcl]
+source [file join [file dirname [info script]] polemeas.tcl]
 
 namespace eval pulse {
     variable step_s      1e-12
@@ -73,12 +74,10 @@ proc pulse::vertex {times output from to} {
 
     # normal equations of y = a + b u + c u^2, u in units of fit_s
     lassign {0 0 0 0 0 0 0 0} n s1 s2 s3 s4 y0 y1 y2
-    set count 0
     foreach t $times y $output {
         set u [expr {($t - $centre) / $fit_s}]
         if {abs($u) > 1.0} { continue }
-        incr count
-        set n  [expr {$n + 1}]
+        incr n
         set s1 [expr {$s1 + $u}]
         set s2 [expr {$s2 + $u ** 2}]
         set s3 [expr {$s3 + $u ** 3}]
@@ -87,18 +86,12 @@ proc pulse::vertex {times output from to} {
         set y1 [expr {$y1 + $y * $u}]
         set y2 [expr {$y2 + $y * $u ** 2}]
     }
-    if {$count < 3} {
-        error "pulse: $count simulated points near the peak, a parabola needs 3"
+    if {$n < 3} {
+        error "pulse: $n simulated points near the peak, a parabola needs 3"
     }
     set rows [list [list $n $s1 $s2] [list $s1 $s2 $s3] [list $s2 $s3 $s4]]
-    set det [det3 $rows]
-    if {$det == 0} {
+    if {[catch {polemeas::solve $rows [list $y0 $y1 $y2]} coefficients]} {
         error "pulse: the points near the peak do not fix a parabola"
-    }
-    set coefficients {}
-    foreach column {0 1 2} {
-        set replaced [lmap row $rows value [list $y0 $y1 $y2] {lreplace $row $column $column $value}]
-        lappend coefficients [expr {[det3 $replaced] / $det}]
     }
     lassign $coefficients a b c
     if {$c >= 0} {
@@ -109,14 +102,6 @@ proc pulse::vertex {times output from to} {
         error "pulse: the peak parabola's vertex lies outside the points fitted"
     }
     return [list [expr {$centre + $u * $fit_s}] [expr {$a + $b * $u + $c * $u ** 2}]]
-}
-
-proc pulse::det3 {rows} {
-    lassign $rows r0 r1 r2
-    lassign $r0 a b c
-    lassign $r1 d e f
-    lassign $r2 g h i
-    expr {$a * ($e * $i - $f * $h) - $b * ($d * $i - $f * $g) + $c * ($d * $h - $e * $g)}
 }
 
 proc pulse::h {times output zero t} {
