@@ -1,0 +1,142 @@
+# ------------------------------------------------------------------------------
+# modelbench.tcl  Model bench: block fits, RNM run, transistor comparison
+# ------------------------------------------------------------------------------
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tcl post common.tcl]
+source [file join $root tcl model.tcl]
+source [file join $root tcl stimulus.tcl]
+
+namespace eval bench {
+    variable cpds    {0.2p 0.3p 0.4p}
+    variable dt_ps   1
+    variable stop_ns 30
+}
+
+# ------------------------------------------------------------------------------
+# ngspice
+# ------------------------------------------------------------------------------
+
+# Copies a bench deck into the run folder with the corner's header and the
+# cells' netlist after its title line.
+proc bench::deck {template folder} {
+    global env root
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![info exists env($name)] || ![file readable $env($name)]} {
+            error "no readable \$$name; the model bench runs under signoff"
+        }
+    }
+    set channel [open [file join $root benches $template] r]
+    set lines [split [read $channel] "\n"]
+    close $channel
+    set text [list [lindex $lines 0] \
+        ".include $env(SIGNOFF_HEADER)" \
+        ".include $env(SIGNOFF_NETLIST)" \
+        {*}[lrange $lines 1 end]]
+    set path [file join $folder $template]
+    set channel [open $path w]
+    puts -nonewline $channel [string map [list {$ROOT} $root] [join $text "\n"]]
+    close $channel
+    return $path
+}
+
+proc bench::ngspice {folder deck} {
+    set log [file rootname $deck].log
+    set failed [catch {exec sh -c "cd '$folder' && exec ngspice -b '$deck' > '$log' 2>&1"}]
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    if {$failed} {
+        error "ngspice failed on [file tail $deck], see $log"
+    }
+    foreach line [split $text "\n"] {
+        if {[regexp -nocase {^\s*error|\serror:|timestep too small|simulation aborted} $line]} {
+            error "ngspice on [file tail $deck]: [string trim $line]"
+        }
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Run
+# ------------------------------------------------------------------------------
+
+proc bench::main {} {
+    global env
+    variable cpds
+    variable dt_ps
+    variable stop_ns
+    set folder [post::folder]
+    set corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : "unnamed"}]
+
+    # block transfers and the transistor pulse
+    ngspice $folder [deck model_blocks.sp $folder]
+    ngspice $folder [deck model_pulse.sp $folder]
+
+    # the stimulus, as the pulse include carries it
+    set pattern [stimulus::pulse_pattern]
+    set points [stimulus::pwl [dict get $pattern bits] [dict get $pattern start] [dict get $pattern mean]]
+    set input [file join $folder model_input.pwl]
+    model::write_input $input $points
+    set t0_model [pulse::onset [lmap {t i} $points {set t}] [lmap {t i} $points {set i}]]
+
+    set binary [model::compile $folder]
+    set figures {}
+    set worst -1.0
+    foreach cpd $cpds {
+        set tag [string map {. p} [string trimright $cpd p]]
+
+        # parameters from this Cpd's block transfers
+        set parameters [model::parameters [file join $folder blocks_$cpd.dat] \
+            [file join $folder gain_dc.dat]]
+        set file [file join $folder model_$tag.par]
+        model::write_parameters $file $parameters [list \
+            "model parameters, corner $corner, Cpd $cpd" \
+            "written by tcl/modelbench.tcl from blocks_$cpd.dat"]
+
+        # model and transistors on the same pulse
+        set output [model::simulate $binary $file $input [file join $folder model_$tag.dat] \
+            [file join $folder model_$tag.log] $dt_ps $stop_ns]
+        set data [wave::read $output time]
+        set modelled [pulse::measure [wave::x $data] [wave::column $data vout] $t0_model]
+
+        set data [wave::read [file join $folder transistor_$cpd.dat] time]
+        set times [wave::x $data]
+        set current [wave::column $data iin]
+        if {[catch {stimulus::check_single $times $current} message]} {
+            error "transistor_$cpd.dat: $message"
+        }
+        set transistor [pulse::measure $times [wave::column $data vdiff] \
+            [pulse::onset $times $current]]
+
+        lassign [model::cursor_error $transistor $modelled] error where
+        if {$error > $worst} {
+            set worst $error
+            set worst_cpd [string trimright $cpd p]
+            set worst_bits $where
+        }
+        lappend figures \
+            cursor_error_$tag     $error \
+            peak_mv_model_$tag    [expr {1e3 * [dict get $modelled peak]}] \
+            peak_mv_$tag          [expr {1e3 * [dict get $transistor peak]}] \
+            rgc_f0_ghz_$tag       [expr {1e-9 * [dict get $parameters rgc_f0_hz]}] \
+            rgc_q_$tag            [dict get $parameters rgc_q]
+        if {$cpd eq "0.3p"} {
+            foreach name $model::names {
+                set value [dict get $parameters $name]
+                switch -glob -- $name {
+                    loop_corner_hz { lappend figures loop_corner_khz [expr {1e-3 * $value}] }
+                    *_hz     { lappend figures [string range $name 0 end-3]_ghz [expr {1e-9 * $value}] }
+                    *_zero_s { lappend figures [string range $name 0 end-2]_ps [expr {1e12 * $value}] }
+                    default  { lappend figures $name $value }
+                }
+            }
+        }
+    }
+    lappend figures \
+        cursor_error          $worst \
+        cursor_error_cpd_pf   $worst_cpd \
+        cursor_error_bits     $worst_bits
+    return $figures
+}
+
+post::report model bench::main
