@@ -13,7 +13,6 @@ customMatch near synthetic::near
 set scratch [file join [tcltest::temporaryDirectory] model]
 file mkdir $scratch
 
-testConstraint icarus [expr {![catch {exec which iverilog vvp}]}]
 
 # ------------------------------------------------------------------ closed forms
 
@@ -76,15 +75,15 @@ proc step_errors {f q zero dt_ps steps} {
     return [lmap e $worst {expr {$e < 1e-9 ? "exact" : [format %.3g $e]}}]
 }
 
-test model-1.1 {primitives match their closed forms, underdamped pair} -constraints icarus -body {
+test model-1.1 {primitives match their closed forms, underdamped pair} -body {
     step_errors 1e9 0.8 -1e-11 5 400
 } -result {exact exact exact exact exact exact}
 
-test model-1.2 {primitives match their closed forms, overdamped pair} -constraints icarus -body {
+test model-1.2 {primitives match their closed forms, overdamped pair} -body {
     step_errors 2e9 0.3 2e-11 1 2000
 } -result {exact exact exact exact exact exact}
 
-test model-1.3 {primitives match their closed forms, critically damped pair} -constraints icarus -body {
+test model-1.3 {primitives match their closed forms, critically damped pair} -body {
     step_errors 0.5e9 0.5 0.0 10 300
 } -result {exact exact exact exact exact exact}
 
@@ -141,19 +140,19 @@ proc parameter_text {parameters} {
     return $text
 }
 
-test model-2.1 {chain settles to the product of its gains} -constraints icarus -body {
+test model-2.1 {chain settles to the product of its gains} -body {
     set path [file join $scratch good.par]
     model::write_parameters $path $good_parameters {"test"}
     list [chain_step $path]
 } -match near -result [list [expr {1e-6 * 1000.0 * 1.3 * 1.3 * 1.66 * 0.85}] 1e-8]
 
-test model-2.2 {a larger gain is seen, not clipped} -constraints icarus -body {
+test model-2.2 {a larger gain is seen, not clipped} -body {
     set path [file join $scratch double.par]
     model::write_parameters $path [dict replace $good_parameters rgc_gain_ohm 2000.0] {"test"}
     list [chain_step $path]
 } -match near -result [list [expr {2e-6 * 1.3 * 1.3 * 1.66 * 0.85 * 1000.0}] 1e-8]
 
-test model-2.3 {the gain stage limits at its VL} -constraints icarus -body {
+test model-2.3 {the gain stage limits at its VL} -body {
     set path [file join $scratch limited.par]
     model::write_parameters $path [dict replace $good_parameters gain_limit_v 1e-3] {"test"}
     list [chain_step $path]
@@ -169,7 +168,7 @@ foreach {name text message} {
     zero_gain     {set buffer_gain 0}            {buffer_gain to zero}
     empty         {empty}                        {lacks rgc_gain_ohm}
 } {
-    test model-3.$name "a parameter file with $name fails" -constraints icarus -body {
+    test model-3.$name "a parameter file with $name fails" -body {
         lassign $text action key value
         set body [parameter_text $good_parameters]
         switch $action {
@@ -186,7 +185,7 @@ foreach {name text message} {
     } -result {1 1}
 }
 
-test model-3.no_file {a missing parameter file fails} -constraints icarus -body {
+test model-3.no_file {a missing parameter file fails} -body {
     list [catch {chain_step [file join $scratch none.par]} result] \
          [string match "*cannot open parameter file*" $result]
 } -result {1 1}
