@@ -3,6 +3,8 @@
 # ------------------------------------------------------------------------------
 
 package require Tcl 8.6
+package require math
+package require math::complexnumbers
 
 source [file join [file dirname [file normalize [info script]]] target.tcl]
 
@@ -52,52 +54,23 @@ namespace eval polefit {
 # Complex helpers
 # ==============================================================================
 
-proc polefit::cmul {x y} {
-    lassign $x a b
-    lassign $y c d
-    list [expr {$a*$c - $b*$d}] [expr {$a*$d + $b*$c}]
-}
-
-proc polefit::cdiv {x y} {
-    lassign $x a b
-    lassign $y c d
-    set den [expr {$c*$c + $d*$d}]
-    list [expr {($a*$c + $b*$d)/$den}] [expr {($b*$c - $a*$d)/$den}]
-}
-
-proc polefit::cadd {x y} {
-    list [expr {[lindex $x 0] + [lindex $y 0]}] [expr {[lindex $x 1] + [lindex $y 1]}]
-}
-
-proc polefit::csub {x y} {
-    list [expr {[lindex $x 0] - [lindex $y 0]}] [expr {[lindex $x 1] - [lindex $y 1]}]
-}
+interp alias {} polefit::cmul      {} ::math::complexnumbers::*
+interp alias {} polefit::cdiv      {} ::math::complexnumbers::/
+interp alias {} polefit::cadd      {} ::math::complexnumbers::+
+interp alias {} polefit::csub      {} ::math::complexnumbers::-
+interp alias {} polefit::cexp      {} ::math::complexnumbers::exp
+interp alias {} polefit::cabs      {} ::math::complexnumbers::mod
+interp alias {} polefit::factorial {} ::math::factorial
 
 proc polefit::cscale {x s} {
-    list [expr {[lindex $x 0]*$s}] [expr {[lindex $x 1]*$s}]
+    cmul $x [list $s 0.0]
 }
 
-proc polefit::cexp {x} {
-    lassign $x a b
-    set m [expr {exp($a)}]
-    list [expr {$m*cos($b)}] [expr {$m*sin($b)}]
-}
-
-proc polefit::cabs {x} {
-    lassign $x a b
-    expr {hypot($a, $b)}
-}
-
+# Integer powers by products: the library's pow goes through log and exp, which rounds.
 proc polefit::cpow {x n} {
     set r {1.0 0.0}
     for {set i 0} {$i < $n} {incr i} { set r [cmul $r $x] }
     return $r
-}
-
-proc polefit::factorial {n} {
-    set f 1.0
-    for {set i 2} {$i <= $n} {incr i} { set f [expr {$f*$i}] }
-    return $f
 }
 
 # ==============================================================================
@@ -279,7 +252,7 @@ proc polefit::ramp_residues {poles} {
             lappend logd $term
             set next {0.0 0.0}
             for {set i 0} {$i <= $n} {incr i} {
-                set binom [expr {[factorial $n]/([factorial $i]*[factorial [expr {$n - $i}]])}]
+                set binom [math::choose $n $i]
                 set next [cadd $next [cscale [cmul [lindex $derivs $i] [lindex $logd [expr {$n - $i}]]] $binom]]
             }
             lappend derivs $next
@@ -598,6 +571,7 @@ proc polefit::random {stateVar} {
     expr {double($state)/2147483647.0}
 }
 
+# Not math::optimize::nelderMead: its other shrink and expansion rules end in a worse minimum.
 proc polefit::nelder_mead {function start step iterations} {
     set n [llength $start]
     set simplex [list $start]

@@ -6,6 +6,8 @@
 # by |H| so that the residual is relative, and the poles are the roots of D.
 # Frequencies are scaled to GHz to keep the normal equations well conditioned.
 
+package require math::complexnumbers
+
 namespace eval polemeas {
     variable scale [expr {2.0 * acos(-1.0) * 1e9}]
 }
@@ -14,23 +16,13 @@ namespace eval polemeas {
 # Complex helpers, numbers as {re im}
 # ------------------------------------------------------------------------------
 
-proc polemeas::cmul {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
-}
+interp alias {} polemeas::cmul {} ::math::complexnumbers::*
+interp alias {} polemeas::cabs {} ::math::complexnumbers::mod
 
 proc polemeas::cdiv {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    set den [expr {$br * $br + $bi * $bi}]
-    if {$den == 0.0} { error "polemeas: division by zero" }
-    return [list [expr {($ar * $br + $ai * $bi) / $den}] [expr {($ai * $br - $ar * $bi) / $den}]]
-}
-
-proc polemeas::cabs {a} {
-    lassign $a ar ai
-    return [expr {hypot($ar, $ai)}]
+    lassign $b re im
+    if {$re * $re + $im * $im == 0.0} { error "polemeas: division by zero" }
+    ::math::complexnumbers::/ $a $b
 }
 
 # ------------------------------------------------------------------------------
