@@ -395,6 +395,134 @@ better than 0.060 with the schematic pair. The shaping poles were therefore
 kept, and fit/chain.tcl still holds the schematic pair. The lower input pair
 raises ratio_spread from 0.011 to 0.020, against its 0.03 limit.
 
+3.7 Extracted core
+------------------
+
+`make gds`, `signoff extract signoff/core.toml rgc_pair` and `signoff
+extract signoff/core.toml shaper1` on commit 9d2d1de give the flat netlists
+of the two drawn cells. A node's wiring is the sum of the extracted
+capacitors on it. The part to ground goes to vss, vdd or vbn, and the rest
+couples to other signal nets. The junction column is the source and drain
+capacitance of the drawn diffusion at the tt operating point, taken from the
+kit's PSP model by an AC run of the node's devices with and without their
+areas. The matched nodes of rgc_pair are listed in the following table,
+signal arm first.
+
+=============  ===========  ===========  =============  =============
+Nodes          Wiring (fF)  Ground (fF)  Coupling (fF)  Junction (fF)
+=============  ===========  ===========  =============  =============
+in, inr        23.8, 31.0   9.4, 14.0    14.4, 17.0     7.7, 7.7
+sig, rep       17.8, 20.5   6.4, 6.0     11.4, 14.6     3.4, 3.4
+g1s, g1r       22.7, 23.4   6.1, 6.4     16.6, 17.0     0, 0
+bgs, bgr       25.0, 26.8   6.3, 7.2     18.7, 19.6     0, 0
+bds, bdr       23.7, 24.7   11.6, 14.0   12.0, 10.7     3.6, 3.6
+=============  ===========  ===========  =============  =============
+
+The junctions match exactly, because both arms use the same device cells.
+The replica input carries 7.1 fF more wiring than the signal input, since
+its Metal4 column runs on to the photodiode dummy. Of this, 4.8 fF go to
+vss and 1.3 fF to pdref, and the remaining 1.1 fF is the net difference of
+the couplings, mostly to its own arm's output and booster gate. The resistor
+bodies, which the extraction leaves as floating nodes, match within 0.1 fF
+(RD 1.50 and 1.51 fF, RB 4.09 and 4.17 fF, RG 8.70 and 8.71 fF to vss),
+except the booster gate resistors RBG (8.71 and 9.05 fF), whose replica row
+lies next to the shorter rows of the gate-bias divider.
+
+The couplings into the two inputs are listed in the following table.
+
+========================  ============  =============
+Other node                Into in (fF)  Into inr (fF)
+========================  ============  =============
+own arm output            5.45          6.53
+own booster gate          3.74          4.51
+own M1 gate               0.69          0.79
+own booster drain         0.53          0.54
+other input               2.85          2.85
+other arm output          1.03          0.09
+other arm booster gate    0.01          0.26
+pdref                     0.13          1.39
+vbn                       0.90          0.68
+========================  ============  =============
+
+Between the arms the outputs couple by 3.00 fF, the booster drains by
+3.16 fF, and the M1 gates and the booster gates by 1.06 fF each. The signal
+booster drain couples 1.47 fF into rep, while bdr couples 0.11 fF into sig.
+The integrator node vint lies in the offset loop, which is not drawn, so it
+has no extracted coupling. Each cell is extracted alone, so no coupling
+between rgc_pair and shaper1 (into in, for example) is in the netlists.
+
+The two halves of shaper1 are listed in the following table.
+
+=============  ===========  ===========  =============  =============
+Nodes          Wiring (fF)  Ground (fF)  Coupling (fF)  Junction (fF)
+=============  ===========  ===========  =============  =============
+xp, xn         23.9, 22.8   7.5, 6.3     16.4, 16.5     5.1, 5.1
+outp, outn     17.5, 17.8   7.3, 6.0     10.3, 11.7     3.5, 3.5
+=============  ===========  ===========  =============  =============
+
+The halves couple by 3.76 fF between xp and xn, 2.63 fF between outp and
+outn, and 0.51 and 0.47 fF across (xp to outn, xn to outp). The tails sb and
+sf carry no differential signal. Counted with them, xp and xn see 10.6 and
+10.1 fF, and outp and outn 11.4 and 11.5 fF.
+
+The rows that the wiring could move were run with `signoff sim` (rgc, pdref,
+pulse and offset of signoff/frontend.toml, shaper1 of signoff/core.toml, the
+offset with `--samples 0`). Each change was made in a copy of a run's
+simulated netlist and simulated with the same deck. The figures are listed
+in the following table.
+
+===============  ==============  =========  ======================================  ===========
+Row              Corner, Cpd     Extracted  Change                                  With change
+===============  ==============  =========  ======================================  ===========
+pdref_rejection  ss_cold, 0.2p   8.87 uA    in balanced to inr (7.1 fF to vss)      8.81 uA
+pdref_rejection  ss_cold, 0.2p   8.87 uA    in balanced to inr (1.3 fF to pdref)    8.79 uA
+pdref_rejection  ss_cold, 0.2p   8.87 uA    sig balanced to rep (2.7 fF to vss)     9.01 uA
+pdref_rejection  ss_cold, 0.2p   8.87 uA    four balancing capacitors               9.03 uA
+pdref_rejection  tt, 0.3p        0.36 uA    four balancing capacitors               0.90 uA
+input_stability  ss_cold, 0.2p   76.5 deg   no coupling from sig into in            77.5 deg
+input_stability  ss_cold, 0.2p   76.5 deg   no coupling into the input side         77.8 deg
+ratio_error      tt              0.036      sig balanced to rep (2.7 fF to vss)     0.035
+ratio_error      tt              0.036      four balancing capacitors               0.033
+ratio_error      tt              0.036      no coupling between the arms            0.040
+ratio_spread     tt              0.020      no coupling between the arms            0.019
+ratio_spread     tt              0.020      no coupling of bgs to g1s, bgr to g1r   0.018
+ratio_spread     tt              0.020      in balanced to inr (7.1 fF to vss)      0.020
+shaper1_f0       tt              1.259 GHz  halves balanced                         1.258 GHz
+shaper1_f0       tt              1.259 GHz  no coupling between the halves          1.288 GHz
+===============  ==============  =========  ======================================  ===========
+
+The four balancing capacitors are the two on in, the one on sig, and 0.9 fF
+from inr to sig against the coupling from in to rep. The couplings into the
+input side are those of sig to in, bgs and g1s, of rep to in and of bds to
+in. The balances do not add, and together they raise the pdref residual,
+because the extracted imbalances partly cancel. No balance moves the worst
+pdref figure by more than 0.16 uA or shaper1's f0 by more than 1.4 MHz, and
+the couplings into the input cost 1.3 deg of a 31 deg margin. The ratio
+error at tt falls by up to 0.003 with the capacitor on sig, because it slows
+the signal output as a larger shaping capacitor would. That is a resize
+rather than a balance, and section 3.6 sized the shaping capacitor by the
+extracted wiring. Nothing was mended.
+
+The photocurrent passes through the signal arm alone, and the replica arm
+carries only the cathode-net disturbance, so an imbalance of a few fF
+between the arms acts only through the pdref residual. The floor of that
+residual at the locked corners is the cmim spread of the dummy (section 2).
+The couplings between the arms feed a little of the signal into the replica
+and move the ratio rows by 0.004 at most. The offset is a DC figure, which
+no capacitance enters. At tt it reads 0.36 mV dark and 0.79 mV at the data
+mean without mismatch.
+
+The wiring inside each arm matters more than its balance. Without the
+couplings among the signal arm's own nodes (8.4 fF between the booster gate
+and M1's gate columns is the largest), the booster's peak loop gain at
+ss_cold rises from 2.98 to 3.22 and the bandwidth of the RGC bench from 1.96
+to 2.10 GHz, while the phase margin moves by 0.2 deg. These couplings are
+part of the loop gain lost on the extracted cell (section 3.6). The bgs to
+g1s coupling alone lowers ratio_spread by 0.002 at tt but raises ratio_error
+by 0.004, so shielding those columns is not worth a layout change for the
+rows. The coupling between the halves of shaper1 is part of its extracted
+f0 of 1.259 GHz, inside its 1.10 to 1.34 GHz row.
+
 4. Schematic conventions
 ========================
 
