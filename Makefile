@@ -9,7 +9,7 @@ CONFIGS  := $(filter-out %.limits.toml $(RECORDS),$(wildcard signoff/*.toml))
 BENCHES  := ac pulse noise eye offset power loop rgc pdref
 TYPICAL  := build/typical
 
-.PHONY: all setup typical fit stimulus generated unit signoff test clean plots gds
+.PHONY: all setup typical fit stimulus generated unit signoff test clean plots gds tables
 .PHONY: records operating-points sweep-photocurrent powerup sweep-iref noise-budget crossings
 
 all: typical
@@ -94,8 +94,15 @@ plots: gds
 	$(PYTHON_EXE) layout/picture.py build/gds/rgc_pair.gds doc/rgc_pair_layout.png 900 900
 	$(PYTHON_EXE) layout/picture.py build/gds/shaper1.gds doc/shaper1_layout.png 420 1200
 	@mkdir -p build/plots
-	$(TCLSH) tcl/plot_data.tcl $(TYPICAL)/pulse/spec/pulse/tt $(TYPICAL)/eye/spec/eye/tt build/plots
+	$(TCLSH) tcl/plot_data.tcl $(TYPICAL) build/plots
 	gnuplot doc/plots.gp
+
+# Characteristics tables of the datasheet from the sign-off runs in
+# build/signoff; RUN names those runs in the generated file.
+RUN ?= commit $(shell git rev-parse --short HEAD 2>/dev/null)
+
+tables:
+	$(TCLSH) tcl/datasheet_tables.tcl -label "$(RUN)" -out doc/characteristics.rst build/signoff
 
 # ------------------------------------------------------------------ records
 

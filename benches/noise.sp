@@ -33,5 +33,11 @@ setplot noise2
 let in_rms_na  = inoise_total * 1e9
 let out_over_zt_na = onoise_total / ac1.zt_ohm * 1e9
 print in_rms_na out_over_zt_na
+
+* density for the datasheet figure
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise_density.dat inoise_spectrum onoise_spectrum
 .endc
 .end

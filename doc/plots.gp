@@ -21,3 +21,24 @@ set xlabel "time (bits)"
 set ylabel "differential output (mV)"
 set xrange [0:2]
 plot "build/plots/eye.txt" using 1:2 with lines lw 0.5 lc rgb "#1f5fa0" notitle
+
+set output "doc/transimpedance.png"
+set title "Differential transimpedance at tt, drawn core extracted"
+set xlabel "frequency (Hz)"
+set ylabel "|Zt| (dBOhm)"
+set logscale x
+set format x "10^{%L}"
+set xrange [1e5:2e10]
+set yrange [30:75]
+plot "build/plots/zt_0.2p.txt" using 1:2 with lines lw 1.5 title "Cpd 0.2 pF", \
+     "build/plots/zt_0.4p.txt" using 1:2 with lines lw 1.5 title "Cpd 0.4 pF"
+
+set output "doc/noise_density.png"
+set title "Input-referred noise density at tt, drawn core extracted"
+set ylabel "input noise (pA/sqrt(Hz))"
+set xrange [1e4:1e9]
+set autoscale y
+set logscale y
+set format y "%g"
+plot "build/plots/noise_0.2p.txt" using 1:2 with lines lw 1.5 title "Cpd 0.2 pF", \
+     "build/plots/noise_0.4p.txt" using 1:2 with lines lw 1.5 title "Cpd 0.4 pF"

@@ -1,17 +1,20 @@
 # ------------------------------------------------------------------------------
 # plot_data.tcl  Plot data for the datasheet figures
 # ------------------------------------------------------------------------------
-# Usage: tclsh tcl/plot_data.tcl PULSE_RUN EYE_RUN OUT_FOLDER
+# Usage: tclsh tcl/plot_data.tcl TYPICAL_FOLDER OUT_FOLDER
+# TYPICAL_FOLDER holds the runs of `make typical`, one folder a bench.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl pulse.tcl]
 source [file join $root tcl stimulus.tcl]
 
-lassign $argv pulse_run eye_run out
-if {$out eq ""} {
-    puts stderr "usage: tclsh tcl/plot_data.tcl PULSE_RUN EYE_RUN OUT_FOLDER"
+lassign $argv typical out
+if {$out eq "" || [llength $argv] != 2} {
+    puts stderr "usage: tclsh tcl/plot_data.tcl TYPICAL_FOLDER OUT_FOLDER"
     exit 2
 }
+set pulse_run [file join $typical pulse spec pulse tt]
+set eye_run   [file join $typical eye spec eye tt]
 file mkdir $out
 set bit $target::bit_s
 
@@ -54,3 +57,23 @@ for {set t $start} {$t < $stop} {set t [expr {$t + 2 * $bit}]} {
     puts $channel ""
 }
 close $channel
+
+# transimpedance in dBOhm and input-referred noise density in pA/sqrt(Hz)
+foreach cpd {0.2p 0.4p} {
+    set data [wave::read [file join $typical ac spec ac tt_cpd_$cpd ac_stages.dat] frequency]
+    lassign [wave::complex $data iin] in_re in_im
+    lassign [wave::complex $data buffer] out_re out_im
+    set channel [open [file join $out zt_$cpd.txt] w]
+    foreach f [wave::x $data] x_re $in_re x_im $in_im y_re $out_re y_im $out_im {
+        set zt [expr {hypot($y_re, $y_im) / hypot($x_re, $x_im)}]
+        puts $channel [format "%.5e %.3f" $f [expr {20 * log10($zt)}]]
+    }
+    close $channel
+
+    set data [wave::read [file join $typical noise spec noise tt_cpd_$cpd noise_density.dat] frequency]
+    set channel [open [file join $out noise_$cpd.txt] w]
+    foreach f [wave::x $data] density [wave::column $data inoise_spectrum] {
+        puts $channel [format "%.5e %.3f" $f [expr {1e12 * $density}]]
+    }
+    close $channel
+}

@@ -1,0 +1,343 @@
+========================
+Skova-Shaper datasheet
+========================
+
+1. Description
+==============
+
+Skova-Shaper is a 1.25 Gb/s optical receiver front end in IHP SG13G2. It
+turns the current of a photodiode into a shaped differential pulse for the
+limiting amplifier that follows on the same chip. It is built from sg13_lv
+MOS devices with rppd, rhigh and cap_cmim passives and needs no trim.
+
+The input is a regulated-cascode common-gate (RGC) stage, which isolates the
+shaping network from the photodiode capacitance Cpd. A matched replica RGC,
+loaded by an on-chip 0.3 pF cap_cmim dummy, forms the reference arm, so the
+chain is pseudo-differential from its first node. The shaping poles are
+fitted to the timing-tolerant target h_o(t) of Moreira 1993, §2.3 (eq.
+2.34), with d = 0.25 and return-to-zero input pulses of half a bit. The fit
+minimises the worst cost of §2.5 (eq. 2.66 to 2.69) over the time-constant
+factors of the locked corners, so the sampled half-bit ratios hold across
+Cpd, process, supply and temperature.
+
+The signal path is shown in the diagram below.
+
+::
+
+    in ──RGC──┐                                          ┌── gm-C offset loop ◄──┐
+              ├── shaper1 ── shaper2 ── gain ── buffer ──┴────────────────────────┴── outp/outn
+    Cdum─RGC──┘  (replica)   correction current into both RGC outputs ◄──┘
+
+The blocks are listed in the following table.
+
+===========  ==============================================================  ====================
+Block        Function                                                        View in the sign-off
+===========  ==============================================================  ====================
+rgc_pair     RGC signal arm, replica arm and the Cpd dummy in one cell       drawn, extracted
+shaper1      active-feedback pair, first complex pole pair                   drawn, extracted
+shaper2      active-feedback pair, second complex pole pair                  schematic
+gain         two-pair gain stage, two real poles                             schematic
+buffer       nmos source followers into the outputs                          schematic
+offset_loop  pmos sense pair, integrator, sinks at both RGC outputs          schematic
+input_clamp  pmos path for the photocurrent before the references arrive     schematic
+bias         mirrors from the two reference pins                             schematic
+===========  ==============================================================  ====================
+
+2. Ports and interface
+======================
+
+2.1 Ports
+---------
+
+The ports of the top cell `frontend` are listed in the following table.
+
+=========  =========  ==========================================================
+Port       Direction  Function
+=========  =========  ==========================================================
+in         input      photodiode current, anode side
+pdref      input      return of the replica's dummy capacitor
+outp       output     shaped pulse, positive side, 50 fF load
+outn       output     shaped pulse, negative side, 50 fF load
+iref_n     input      reference current for the nmos sink line, drawn from vdd
+iref_p     input      reference current for the pmos source line, drawn from vdd
+vdd        supply     1.14 to 1.26 V
+vss        supply     ground
+=========  =========  ==========================================================
+
+2.2 Reference currents
+----------------------
+
+Both reference pins must carry the same law within ±5 %,
+I = 50 µA × (1 + 0.5 (T / 300.15 K − 1)). This is the mean of a PTAT and a
+temperature-constant current, each set by a bandgap over a precision
+resistor, so it does not follow the on-chip rppd sheet. Every testbench
+applies the law through the bias fixture (benches/fixture.sp). The law gives
+the currents in the following table.
+
+================  =====  =====  =====
+Temperature (°C)  −40    27     85
+================  =====  =====  =====
+Reference (µA)    44.4   50.0   54.8
+================  =====  =====  =====
+
+`make sweep-iref` scales both currents by 0.95 and 1.05 at the locked corners
+and the crossings on the extracted core. Every pulse and transimpedance row
+held there, and the lowest transimpedance was 62.3 dBΩ at ff, 1.26 V, 85 °C
+with bcs passives and 0.95 of the current (design notes, section 3.3).
+
+2.3 Output and decision threshold
+---------------------------------
+
+The limiting amplifier must decide at 0 V differential. The offset loop holds
+the mean of the differential output there, so for RZ PRBS7 the zero level sits
+below 0 V by about a third of the pulse peak h(t_s). The eye testbench prints
+the levels in the following table beside its rows. They come from the same
+`signoff run signoff/frontend.toml` as section 4 (commit d1394a9, rgc_pair and
+shaper1 extracted), except the common mode, which comes from
+`make operating-points` on commit 1a31eba (schematic, Cpd 0.3 pF, dark).
+
+========================  ======  ======  ======  ====  ===================  ===================
+Figure                    Min     Typ     Max     Unit  Min at               Max at
+========================  ======  ======  ======  ====  ===================  ===================
+Pulse peak h(t_s), 40 µA  49.5    62.9    99.6    mV    ff_cold, Cpd 0.4 pF  ss_cold, Cpd 0.4 pF
+Zero level of RZ PRBS7    −35.9   −22.0   −17.0   mV    ss_cold, Cpd 0.2 pF  ff_cold, Cpd 0.4 pF
+Eye width at 0 V          0.854   0.859   0.868   UI    ss_cold, Cpd 0.2 pF  ss_hot, Cpd 0.4 pF
+Output common mode        0.452   0.573   0.661   V     ss_cold              ff_cold
+========================  ======  ======  ======  ====  ===================  ===================
+
+The typical figures are those of the tt run at Cpd 0.3 pF. The common mode
+reaches 0.661 V at ff_cold, above the 0.6 V that the interface allows, and
+stands as an open item (section 8).
+
+2.4 Photodiode connection
+-------------------------
+
+The photodiode is connected between `in` and its cathode net, which biases
+it. `pdref` must be tied to the same cathode net, so that a disturbance there
+reaches the signal arm through Cpd and the replica arm through the dummy
+alike. The residual input current is then set by the difference between Cpd
+and the 0.3 pF dummy, and stays within the pdref_rejection row of section 4.
+A `pdref` returned to vss instead gives about 25 µA at 1 GHz for 10 mV on the
+cathode net and fails that row.
+
+3. Operating conditions
+=======================
+
+The conditions under which the rows of section 4 are held are listed in the
+following table.
+
+=============================  ======  ======  ======  =====
+Condition                      Min     Typ     Max     Unit
+=============================  ======  ======  ======  =====
+Supply vdd                     1.14    1.20    1.26    V
+Temperature                    −40     27      85      °C
+Photodiode capacitance Cpd     0.2     0.3     0.4     pF
+Photodiode series resistance           20              Ω
+Bit rate, RZ                           1.25            Gb/s
+Pulse photocurrent, peak               40              µA
+Pulse width at half amplitude          0.4             ns
+Pulse edges                            50              ps
+Mean photocurrent              0               50      µA
+Load, each output                      50              fF
+=============================  ======  ======  ======  =====
+
+The mean photocurrent range comes from `make sweep-photocurrent` on commit
+1a31eba (schematic, tt and ss_cold), where the offset stayed below 2.7 mV
+with every injection and sense device saturated at 50 µA.
+
+The locked corners pair process, supply, temperature and passives as listed
+in the following table.
+
+=======  =======  =======  ================  ========
+Corner   Process  vdd (V)  Temperature (°C)  Passives
+=======  =======  =======  ================  ========
+tt       tt       1.20     27                typical
+ss_hot   ss       1.14     85                wcs
+ss_cold  ss       1.14     −40               wcs
+ff_cold  ff       1.26     −40               bcs
+=======  =======  =======  ================  ========
+
+4. Electrical characteristics
+=============================
+
+Every figure below comes from the last sign-off runs, made on the circuits of
+commit d1394a9, which are unchanged since. In a configuration of kind models
+signoff labels every row "on the schematic" even where it simulated the drawn
+cells from their layout, so the Source column is read from the netlists that
+each run actually used. The extraction of rgc_pair and shaper1 is C only. The
+tables are generated by `make tables` (tcl/datasheet_tables.tcl) from the
+runs' spec/values.csv and report.json.
+
+Beside its row the ac testbench prints the −3 dB bandwidth of the
+transimpedance, which ranged from 0.71 GHz (ss_hot, Cpd 0.2 pF) to 0.75 GHz
+(ss_cold, Cpd 0.4 pF) in the same run. The bandwidth is set by the shaping
+target and is not a row. The offset rows draw device mismatch only, without
+a global process spread. The dark offset takes 30 samples at each corner, the
+offset at the data mean 30 samples at tt alone.
+
+.. include:: characteristics.rst
+
+5. Typical curves
+=================
+
+The curves below come from the tt runs of `make typical` with rgc_pair and
+shaper1 extracted, and `make plots` draws them (tcl/plot_data.tcl,
+doc/plots.gp). Their figures equal those of the tt corner in section 4.
+
+5.1 Pulse against Cpd
+---------------------
+
+The isolated pulse, normalised to h(t_s), is shown for three Cpd against the
+target h_o(t) in the figure below.
+
+.. image:: pulse.png
+
+5.2 Eye
+-------
+
+The RZ PRBS7 eye at Cpd 0.3 pF, folded on two bits, is shown in the figure
+below.
+
+.. image:: eye.png
+
+5.3 Transimpedance
+------------------
+
+The differential transimpedance against frequency is shown in the figure
+below. The offset loop sets the low corner near 200 kHz and peaks the
+response by 0.8 dB near 1 MHz.
+
+.. image:: transimpedance.png
+
+5.4 Input-referred noise
+------------------------
+
+The input-referred noise density from the noise testbench (ngspice inoise,
+the photodiode source as input) is shown in the figure below. It is about
+13 pA/√Hz from 30 to 300 MHz and 17 to 18 pA/√Hz at 1 GHz. It rises below
+10 MHz, to about 42 pA/√Hz at 1 MHz, and further below the loop corner, where
+the offset loop removes the gain.
+
+.. image:: noise_density.png
+
+6. Timing tolerance
+===================
+
+The penalty curve, eye opening against sampling offset, comes from the model
+record.
+
+7. Layout
+=========
+
+rgc_pair and shaper1 are drawn by Magic Tcl scripts from the kit's device
+generators, followed by a KLayout pass that adds the resistor marks. The two
+RGC arms share interleaved rows with mirrored wiring, and shaper1's pairs are
+drawn A B B A with dummies. The cell sizes in the following table were read
+from the bounding box of each top cell in build/gds (after `make gds`) with
+KLayout's Python module under `$PYTHON_EXE`. The device counts come from the
+LVS of `signoff run signoff/core.toml`, which reports the same areas.
+
+========  ==========  ===========  ==========  =======
+Cell      Width (µm)  Height (µm)  Area (µm²)  Devices
+========  ==========  ===========  ==========  =======
+rgc_pair  82.50       98.45        8122        26
+shaper1   23.30       72.60        1692        19
+========  ==========  ===========  ==========  =======
+
+The drawn cells are shown in the figures below.
+
+.. image:: rgc_pair_layout.png
+
+.. image:: shaper1_layout.png
+
+8. Limits of verification
+=========================
+
+The verdict of `signoff run signoff/frontend.toml` is SIGNOFF OPEN, so
+nothing is signed off yet. The open items stand in signoff/pending and are
+listed in the following table.
+
+=======================  ===========================================================================
+Item                     Reason
+=======================  ===========================================================================
+model_agreement          no real-number model and no model testbench yet, so the row is not measured
+model                    the SystemVerilog model, its block-simulation parameters and its testbench
+fault_shaping_capacitor  the planted shaping-capacitor fault comes with the model
+long_sweeps              PRBS15, the timing-offset penalty curve, Cpd 0.1 to 0.5 pF, 5 to 200 µA
+                         and a process Monte Carlo have not been run
+noise_stretch            500 nA at ss_hot, Cpd 0.4 pF, against the 450 nA stretch row
+rgc_pole_budget          RGC input pair at 2.6 to 3.0 GHz on the extracted cell against 4 GHz
+                         budgeted, while the rows hold
+output_common_mode       0.661 V at ff_cold against the interface's 0.2 to 0.6 V
+tail_headroom            shaper feedback tails 5 and 8 mV into triode at ss_hot, dark, while the
+                         rows hold
+=======================  ===========================================================================
+
+Further limits apply to every figure in this datasheet:
+
+- Only rgc_pair and shaper1 are drawn. The other blocks are schematics with
+  estimated wiring capacitors, and the extraction holds no wire resistance
+  or inductance.
+- Noise is a .noise estimate. Mismatch is sampled, and the global process
+  spread is covered by the corners alone.
+- The reference currents come from the bias fixture, an ideal source of the
+  law in section 2.2. Their generator is not part of the front end.
+- The mean photocurrent sweep and the power-up record ran at tt and ss_cold
+  only, outside CI.
+- Every figure is simulated. Nothing has been measured on silicon.
+
+9. Comparison with published front ends
+=======================================
+
+The published front ends in the following table are compared by the figures
+their texts state. The figures of this front end are those of section 4 at
+tt, with the range over the corners in parentheses. Its noise integrates to
+483 nA from 10 kHz to 1 GHz at tt. The noise figures of Kaiser 1994 are
+averages over 0.1 to 5.1 GHz.
+
+===========================  ====================  ==========  =======================  ============================  =========================  =============
+Front end                    Technology            Bit rate    Transimpedance           Bandwidth                     Input noise                Power
+===========================  ====================  ==========  =======================  ============================  =========================  =============
+This front end               SG13G2 CMOS           1.25 Gb/s   67.2 dBΩ (65.0 to 71.3)  0.72 GHz (0.71 to 0.75)       13 pA/√Hz midband          6.89 mW
+Moreira 1993, §4.2           GaAs MESFET           5 Gb/s      44 dBΩ                   1.5 GHz, 2.3 GHz without PIN  in a figure only           not stated
+Front-End IC Design, §7.3.5  0.2 µm PHEMT          10 Gb/s     S21 of 25 dB in 50 Ω     11.5 GHz                      < 20 pA/√Hz, Cpd < 0.3 pF  not stated
+Front-End IC Design, §7.4.4  0.08 to 0.25 µm CMOS  not stated  45 to 90 dBΩ             6 to 20 GHz                   8.2 to 50 pA/√Hz           2.2 to 199 mW
+Petersen 1994                GaAs MESFET           2.5 Gb/s    38 dBΩ average           3 to 13 GHz passband          20 pA/√Hz average          not stated
+Kaiser 1994, common gate     InP HEMT and PIN      10 Gb/s     1.78 A/W with PIN        6.8 GHz                       20 pA/√Hz                  not stated
+Kaiser 1994, transimpedance  InP HEMT and PIN      10 Gb/s     about 260 Ω (48 dBΩ)     above 5.5 GHz                 13.5 pA/√Hz                not stated
+===========================  ====================  ==========  =======================  ============================  =========================  =============
+
+The texts cited are Moreira 1993, *Optical receiver design and optimisation
+for multi-gigahertz applications*, §4.2, the book chapter *Optical Receiver
+Front-End Integrated Circuit Design* (Front-End IC Design in the table),
+§7.3.5 and §7.4.4, Petersen 1994, *Wide-band low-noise distributed front-end
+for multi-gigabit CPFSK receivers*, sections "Front-end characterisation" and
+"Conclusion", and Kaiser 1994, *Noise and small-signal performance of three
+different monolithic InP-based 10 Gbit/s photoreceiver OEICs*.
+
+Several figures are not comparable, for the following reasons:
+
+- This front end is simulated, with two cells extracted. The others report
+  measurements, which include bond wires, packages or probe de-embedding,
+  apart from the simulated Cpd sweep of Moreira 1993 quoted below.
+- Its bandwidth is set on purpose by the shaping target at about 0.58 of the
+  bit rate, so it measures pulse shape, not speed. The others aim for the
+  widest bandwidth their process allows.
+- Its transimpedance is differential into 50 fF on chip, where the measured
+  front ends drive 50 Ω instruments. Kaiser 1994 states the common-gate
+  circuit's gain only as a responsivity that includes its photodiode.
+- Its noise includes the replica arm, which doubles the noise power of the
+  input stage, and is integrated over 10 kHz to 1 GHz. Petersen 1994 averages
+  over a 3 to 13 GHz passband for a heterodyne receiver, so its 2.5 Gb/s is
+  not a baseband bit rate.
+- Its power includes the reference currents. None of the cited front ends
+  states its power except the CMOS amplifiers of §7.4.4.
+
+Where the figures do compare, the common-gate input behaves as Moreira 1993
+describes in §4.2. That receiver's simulated bandwidth fell from 3.4 to
+2.9 GHz for Cpd from 0.1 to 0.5 pF, and the amplifier of §7.3.5 also loses
+bandwidth as Cpd grows. This front end's bandwidth changes by less than
+0.02 GHz between Cpd 0.2 and 0.4 pF at every corner, and its half-bit ratios
+by at most 0.020. Its midband noise density of about 13 pA/√Hz lies at the
+low end of the MOS amplifiers of §7.4.4 and near the InP transimpedance OEIC
+of Kaiser 1994, whose bandwidths are 8 to 28 times wider.

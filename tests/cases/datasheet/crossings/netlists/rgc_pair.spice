@@ -1,0 +1,3 @@
+* rgc_pair, extracted by Magic
+.subckt rgc_pair in out vss
+.ends

@@ -79,7 +79,9 @@ figures came from the run on commit d1394a9, whose circuits are unchanged.
 rgc_pair and shaper1 are simulated as extracted layout (Magic, C only) inside
 the chain, the other blocks as schematics, which signoff labels "on the
 schematic". The verdict is SIGNOFF OPEN: the model's agreement row stands in
-signoff/pending, and nothing is signed off yet.
+signoff/pending, and nothing is signed off yet. The
+[datasheet](doc/datasheet.rst) gives every row with its minimum, typical and
+maximum over the corners, and the typical curves.
 
 | Row | Limit | Worst | Where | Range over the runs | Status |
 |---|---|---|---|---|---|
@@ -191,7 +193,8 @@ off. `SIGNOFF OPEN` means that every failure stands in signoff/pending.
 | `make` | runs the pole fit, draws the core, then every bench at the typical corner, and prints the results table with limits and status |
 | `make gds` | draws rgc_pair and shaper1 into build/gds |
 | `make test` | regenerates the generated files and compares them, runs the tcltest suite, draws the core, runs `signoff run` on every configuration in signoff/ except records.toml, and prints signoff/pending |
-| `make plots` | draws doc/pulse.png and doc/eye.png from the runs of `make`, and the pictures of the drawn cells |
+| `make plots` | draws the datasheet's curves (pulse, eye, transimpedance, noise density) from the runs of `make`, and the pictures of the drawn cells |
+| `make tables` | writes the datasheet's characteristics tables (doc/characteristics.rst) from the sign-off runs in build/signoff |
 | `make operating-points` | node levels and saturation margins at the four corners |
 | `make sweep-photocurrent` | offset and loop headroom for 0 to 50 uA DC photocurrent, tt and ss_cold |
 | `make powerup` | supply ramp with late reference currents and 40 uA photocurrent, tt and ss_cold |
@@ -217,4 +220,4 @@ simulations at a time and write their tables to build/rec/NAME/table.txt.
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | tests/ | tcltest suites; tests/cases holds the project's own test inputs, tests/faults the planted faults |
 | tools/ | set-up script |
-| doc/ | design review, design notes and figures |
+| doc/ | datasheet, design review, design notes and figures |
