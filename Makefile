@@ -10,7 +10,7 @@ BENCHES  := ac pulse noise eye offset power loop rgc pdref
 TYPICAL  := build/typical
 
 .PHONY: all setup typical fit stimulus generated unit signoff test clean plots gds tables
-.PHONY: records operating-points sweep-photocurrent powerup sweep-iref noise-budget crossings
+.PHONY: records operating-points sweep-photocurrent powerup sweep-iref noise-budget crossings model-long
 
 all: typical
 
@@ -110,7 +110,7 @@ tables:
 # runs at most two simulations at a time. The crossing configuration is also
 # part of `make signoff`; its target here prints the table of its figures.
 
-records: operating-points sweep-photocurrent powerup sweep-iref noise-budget
+records: operating-points sweep-photocurrent powerup sweep-iref noise-budget model-long
 
 operating-points:
 	$(TCLSH) tcl/records/operating_points.tcl
@@ -130,3 +130,9 @@ noise-budget:
 crossings:
 	$(SIGNOFF) run signoff/crossings.toml
 	$(TCLSH) tcl/records/crossings.tcl
+
+# PRBS15 and the timing penalty curve on the model at the four corners, then
+# the curve's figure
+model-long:
+	$(TCLSH) tcl/records/model_long.tcl
+	gnuplot doc/penalty.gp

@@ -193,6 +193,33 @@ Cathode-net rejection row set below its own floor
   now 10 uA, a quarter of the 40 uA signal, and the old return to vss
   (about 25 uA at 1 GHz) still fails it.
 
+Model peak 9.7 % high with all-pole block fits
+  The first model fitted each block with poles only (two for a shaper,
+  three for the RGC) and put the pulse peak 9.7 % above the transistors'
+  at tt (model bench, cursor error 0.097). Each shaper has a right-half-plane
+  zero near 16 GHz from the input devices' gate-drain capacitance, the RGC a
+  left-half-plane zero near 6 GHz and more phase than three poles give, and
+  the all-pole fits lost 5 % of each stage's gain near 1 GHz. The blocks are
+  now fitted as N/D with one zero (Sanathanan-Koerner passes) and the
+  gain stage with three real poles, which leaves 0.5 % of residual to 4 GHz
+  and a cursor error of 0.026 at tt.
+
+Linear model against a limiting gain stage
+  The remaining 2.5 % at tt was the transistors' own compression at 40 uA:
+  their peak over current fell from 1591 to 1544 Ohm between 4 and 40 uA
+  (tt, Cpd 0.3 pF), all of it in the gain stage, whose pairs are not
+  degenerated, and 7.5 % at ss_cold. The model's gain stage now limits as
+  VL tanh(x / VL), with VL fitted to the stage's DC transfer (0.11 to
+  0.16 V), behind its section, where the second pair limits. The DC
+  transfer overstates the compression at ss_hot, where the tail node holds
+  during a pulse but not at DC, so the model's peak sits 2 % low there.
+
+Offset at the data mean judged at tt only
+  The row offset_data_mean had samples but no corners key, so signoff ran
+  it at the typical corner only, while the offset at the data mean must
+  hold at every corner. The row now names the four corners, as the locked
+  offset row does.
+
 3. Records outside CI
 =====================
 

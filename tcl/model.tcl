@@ -303,6 +303,51 @@ proc model::write_input {path points} {
 }
 
 # ------------------------------------------------------------------------------
+# ngspice
+# ------------------------------------------------------------------------------
+
+# Copies a deck of benches/ into the run folder with the corner's header and
+# the cells' netlist after its title line.
+proc model::deck {template folder} {
+    global env
+    variable root
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![info exists env($name)] || ![file readable $env($name)]} {
+            error "model: no readable \$$name; the block simulations run under signoff"
+        }
+    }
+    set channel [open [file join $root benches $template] r]
+    set lines [split [read $channel] "\n"]
+    close $channel
+    set text [list [lindex $lines 0] \
+        ".include $env(SIGNOFF_HEADER)" \
+        ".include $env(SIGNOFF_NETLIST)" \
+        {*}[lrange $lines 1 end]]
+    set path [file join $folder $template]
+    set channel [open $path w]
+    puts -nonewline $channel [string map [list {$ROOT} $root] [join $text "\n"]]
+    close $channel
+    return $path
+}
+
+# Runs a deck in its folder; a failed run or an error line in its log fails
+proc model::ngspice {folder deck} {
+    set log [file rootname $deck].log
+    set failed [catch {exec sh -c "cd '$folder' && exec ngspice -b '$deck' > '$log' 2>&1"}]
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    if {$failed} {
+        error "model: ngspice failed on [file tail $deck], see $log"
+    }
+    foreach line [split $text "\n"] {
+        if {[regexp -nocase {^\s*error|\serror:|timestep too small|simulation aborted} $line]} {
+            error "model: ngspice on [file tail $deck]: [string trim $line]"
+        }
+    }
+}
+
+# ------------------------------------------------------------------------------
 # Icarus
 # ------------------------------------------------------------------------------
 
@@ -376,6 +421,93 @@ proc model::cursor_error {transistor model} {
         error "model: the model has [dict size $modelled] cursors, the transistors [dict size $reference]"
     }
     return [list $worst $where]
+}
+
+# ------------------------------------------------------------------------------
+# Timing penalty
+# ------------------------------------------------------------------------------
+
+# First time and step of a uniformly sampled record; fails on a gap
+proc model::uniform {times} {
+    set count [llength $times]
+    if {$count < 2} { error "model: [llength $times] samples, a scan needs two" }
+    set first [lindex $times 0]
+    set step [expr {([lindex $times end] - $first) / ($count - 1)}]
+    if {$step <= 0.0} { error "model: samples do not advance in time" }
+    set k 0
+    foreach t $times {
+        if {abs($t - $first - $k * $step) > 1e-3 * $step} {
+            error "model: samples are not evenly spaced near sample $k"
+        }
+        incr k
+    }
+    return [list $first $step]
+}
+
+# Eye against sampling offset. Bit k is sampled at start + k bit + centre +
+# x bit for every offset x in bits; centre puts x = 0 on the main cursor.
+# Returns one {x opening_pct errors} a point: the opening (lowest one minus
+# highest zero) over peak, and the errors of a slicer at 0 V.
+proc model::eye_scan {times output bits start bit centre peak offsets} {
+    if {$peak <= 0.0} { error "model: pulse amplitude $peak is not positive" }
+    lassign [uniform $times] first step
+    set last [expr {[llength $output] - 2}]
+    set curve {}
+    foreach x $offsets {
+        set low Inf
+        set high -Inf
+        set errors 0
+        set k 0
+        foreach value $bits {
+            set u [expr {($start + $k * $bit + $centre + $x * $bit - $first) / $step}]
+            set i [expr {int(floor($u))}]
+            if {$i < 0 || $i > $last} {
+                error [format "model: bit %d at offset %g lies outside the record" $k $x]
+            }
+            set y0 [lindex $output $i]
+            set v [expr {$y0 + ([lindex $output $i+1] - $y0) * ($u - $i)}]
+            if {$value == 1} {
+                if {$v < $low} { set low $v }
+                if {$v <= 0.0} { incr errors }
+            } elseif {$value == 0} {
+                if {$v > $high} { set high $v }
+                if {$v > 0.0} { incr errors }
+            } else {
+                error "model: bit $k is '$value'"
+            }
+            incr k
+        }
+        if {$low == Inf || $high == -Inf} {
+            error "model: the bit list needs both ones and zeros"
+        }
+        lappend curve [list $x [expr {100.0 * ($low - $high) / $peak}] $errors]
+    }
+    return $curve
+}
+
+# Contiguous offsets around the widest opening where the opening is at
+# least limit_pct: returns {best_x best_pct from_x to_x}. The scan's ends
+# cut the range short.
+proc model::eye_range {curve limit_pct} {
+    set best -1
+    set top -Inf
+    set k 0
+    foreach point $curve {
+        if {[lindex $point 1] > $top} {
+            set top [lindex $point 1]
+            set best $k
+        }
+        incr k
+    }
+    if {$best < 0} { error "model: empty eye scan" }
+    if {$top < $limit_pct} {
+        return [list [lindex $curve $best 0] $top {} {}]
+    }
+    set from $best
+    while {$from > 0 && [lindex $curve $from-1 1] >= $limit_pct} { incr from -1 }
+    set to $best
+    while {$to < [llength $curve] - 1 && [lindex $curve $to+1 1] >= $limit_pct} { incr to }
+    return [list [lindex $curve $best 0] $top [lindex $curve $from 0] [lindex $curve $to 0]]
 }
 
 package provide skova::model 1.0

@@ -14,49 +14,6 @@ namespace eval bench {
 }
 
 # ------------------------------------------------------------------------------
-# ngspice
-# ------------------------------------------------------------------------------
-
-# Copies a bench deck into the run folder with the corner's header and the
-# cells' netlist after its title line.
-proc bench::deck {template folder} {
-    global env root
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
-        if {![info exists env($name)] || ![file readable $env($name)]} {
-            error "no readable \$$name; the model bench runs under signoff"
-        }
-    }
-    set channel [open [file join $root benches $template] r]
-    set lines [split [read $channel] "\n"]
-    close $channel
-    set text [list [lindex $lines 0] \
-        ".include $env(SIGNOFF_HEADER)" \
-        ".include $env(SIGNOFF_NETLIST)" \
-        {*}[lrange $lines 1 end]]
-    set path [file join $folder $template]
-    set channel [open $path w]
-    puts -nonewline $channel [string map [list {$ROOT} $root] [join $text "\n"]]
-    close $channel
-    return $path
-}
-
-proc bench::ngspice {folder deck} {
-    set log [file rootname $deck].log
-    set failed [catch {exec sh -c "cd '$folder' && exec ngspice -b '$deck' > '$log' 2>&1"}]
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
-    if {$failed} {
-        error "ngspice failed on [file tail $deck], see $log"
-    }
-    foreach line [split $text "\n"] {
-        if {[regexp -nocase {^\s*error|\serror:|timestep too small|simulation aborted} $line]} {
-            error "ngspice on [file tail $deck]: [string trim $line]"
-        }
-    }
-}
-
-# ------------------------------------------------------------------------------
 # Run
 # ------------------------------------------------------------------------------
 
@@ -69,8 +26,8 @@ proc bench::main {} {
     set corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : "unnamed"}]
 
     # block transfers and the transistor pulse
-    ngspice $folder [deck model_blocks.sp $folder]
-    ngspice $folder [deck model_pulse.sp $folder]
+    model::ngspice $folder [model::deck model_blocks.sp $folder]
+    model::ngspice $folder [model::deck model_pulse.sp $folder]
 
     # the stimulus, as the pulse include carries it
     set pattern [stimulus::pulse_pattern]

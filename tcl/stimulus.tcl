@@ -32,6 +32,15 @@ proc stimulus::prbs7 {} {
     return $bits
 }
 
+# x^15 + x^14 + 1, seed all ones: b(n) = b(n-14) xor b(n-15)
+proc stimulus::prbs15 {} {
+    set bits [lrepeat 15 1]
+    for {set n 15} {$n < 32767} {incr n} {
+        lappend bits [expr {[lindex $bits $n-14] ^ [lindex $bits $n-15]}]
+    }
+    return $bits
+}
+
 # Three PRBS7 periods, then an isolated 1 between runs of zeros
 proc stimulus::eye_pattern {} {
     variable eye_lead_s

@@ -348,4 +348,95 @@ test model-6.8 {a main cursor at or below zero fails} -body {
          [string match "*not positive*" $result]
 } -result {1 1}
 
+# ------------------------------------------------------------------ timing penalty
+
+# Record of pulses rising linearly over one bit to 1 and falling over half a
+# bit, centred 0.2 bit after each bit start, on a baseline of -0.2, sampled
+# every 1/80 bit so that every corner of the shape lies on a sample
+proc penalty_record {bits} {
+    set bit 0.8e-9
+    set step [expr {$bit / 80.0}]
+    set times {}
+    set output {}
+    set count [expr {([llength $bits] + 4) * 80}]
+    for {set j 0} {$j <= $count} {incr j} {
+        set t [expr {$j * $step}]
+        set v -0.2
+        set k 0
+        foreach value $bits {
+            if {$value == 1} {
+                set tau [expr {($t - (2 + $k) * $bit - 0.2 * $bit) / $bit}]
+                if {$tau >= -1.0 && $tau <= 0.0} {
+                    set v [expr {$v + 1.0 + $tau}]
+                } elseif {$tau > 0.0 && $tau <= 0.5} {
+                    set v [expr {$v + 1.0 - 2.0 * $tau}]
+                }
+            }
+            incr k
+        }
+        lappend times $t
+        lappend output $v
+    }
+    return [list $times $output]
+}
+
+set penalty_bits {1 0 1 1 0 0 1 0 1 0}
+lassign [penalty_record $penalty_bits] penalty_times penalty_output
+
+test model-7.1 {eye against offset of an asymmetric pulse} -body {
+    set curve [model::eye_scan $penalty_times $penalty_output $penalty_bits 1.6e-9 0.8e-9 \
+        0.16e-9 1.0 {-0.5 -0.25 0 0.25 0.5}]
+    lmap point $curve {format %.6f [lindex $point 1]}
+} -result {50.000000 75.000000 100.000000 25.000000 -50.000000}
+
+# Late by a quarter bit, each of the three zeros before a one reads 0.05 V;
+# late by half a bit, they read 0.3 V and the four ones before a zero -0.2 V
+test model-7.2 {errors of the 0 V slicer late by a quarter and a half bit} -body {
+    set curve [model::eye_scan $penalty_times $penalty_output $penalty_bits 1.6e-9 0.8e-9 \
+        0.16e-9 1.0 {-0.25 0 0.25 0.5}]
+    lmap point $curve {lindex $point 2}
+} -result {0 0 3 7}
+
+test model-7.3 {the opening is over the peak given} -body {
+    set curve [model::eye_scan $penalty_times $penalty_output $penalty_bits 1.6e-9 0.8e-9 \
+        0.16e-9 2.0 {0}]
+    lindex $curve 0 1
+} -match near -result {50.0 1e-9}
+
+test model-7.4 {a bit outside the record fails} -body {
+    list [catch {model::eye_scan $penalty_times $penalty_output $penalty_bits 1.6e-9 0.8e-9 \
+        0.16e-9 1.0 {4.0}} result] [string match "*outside the record*" $result]
+} -result {1 1}
+
+test model-7.5 {an uneven record fails} -body {
+    set times [lreplace $penalty_times 100 100 [expr {[lindex $penalty_times 100] + 3e-12}]]
+    list [catch {model::uniform [lrange $times 0 201]} result] [string match "*not evenly spaced*" $result]
+} -result {1 1}
+
+test model-7.6 {a bit that is neither 0 nor 1 fails} -body {
+    list [catch {model::eye_scan $penalty_times $penalty_output {1 0 x} 1.6e-9 0.8e-9 \
+        0.16e-9 1.0 {0}} result] [string match "*bit 2 is 'x'*" $result]
+} -result {1 1}
+
+test model-8.1 {range above the limit around the widest opening} -body {
+    model::eye_range {{-0.2 60 0} {-0.1 72 0} {0 80 0} {0.1 75 0} {0.2 65 3}} 70
+} -result {0 80 -0.1 0.1}
+
+test model-8.2 {the same curve mirrored gives the mirrored range} -body {
+    model::eye_range {{-0.2 65 3} {-0.1 75 0} {0 80 0} {0.1 72 0} {0.2 60 0}} 70
+} -result {0 80 -0.1 0.1}
+
+test model-8.3 {the widest opening is found in either order} -body {
+    list [lrange [model::eye_range {{0 71 0} {0.1 90 0} {0.2 85 0}} 70] 0 1] \
+         [lrange [model::eye_range {{0 85 0} {0.1 90 0} {0.2 71 0}} 70] 0 1]
+} -result {{0.1 90} {0.1 90}}
+
+test model-8.4 {an eye below the limit everywhere has no range} -body {
+    model::eye_range {{0 40 2} {0.1 60 0} {0.2 50 1}} 70
+} -result {0.1 60 {} {}}
+
+test model-8.5 {the scan's ends cut the range} -body {
+    model::eye_range {{-0.1 90 0} {0 95 0} {0.1 90 0}} 70
+} -result {0 95 -0.1 0.1}
+
 cleanupTests

@@ -201,4 +201,31 @@ test stimulus-4.2 {include file in ngspice gives the pattern} -setup {
     removeDirectory stimulus_ngspice
 } -result {1 1}
 
+# A maximal-length sequence: 2^15 - 1 bits, 2^14 ones, its recurrence holds
+# across the wrap, and the longest runs are 15 ones and 14 zeros
+test stimulus-9.1 {PRBS15 length, weight, period and runs} -body {
+    set bits [stimulus::prbs15]
+    set n [llength $bits]
+    set wraps 1
+    for {set k 0} {$k < 30} {incr k} {
+        set expected [expr {[lindex $bits [expr {($k - 14 + $n) % $n}]] ^ [lindex $bits [expr {($k - 15 + $n) % $n}]]}]
+        if {[lindex $bits $k] != $expected && $k >= 15} { set wraps 0 }
+        set late [expr {$n - 15 + $k}]
+        set expected [expr {[lindex $bits [expr {($late - 14) % $n}]] ^ [lindex $bits [expr {($late - 15) % $n}]]}]
+        if {[lindex $bits [expr {$late % $n}]] != $expected} { set wraps 0 }
+    }
+    set runs [regexp -all -inline {1+|0+} [join [concat $bits $bits] ""]]
+    set longest_one 0
+    set longest_zero 0
+    foreach run $runs {
+        set length [string length $run]
+        if {[string index $run 0] eq "1"} {
+            set longest_one [expr {max($longest_one, $length)}]
+        } else {
+            set longest_zero [expr {max($longest_zero, $length)}]
+        }
+    }
+    list $n [llength [lsearch -all -exact $bits 1]] $wraps $longest_one $longest_zero
+} -result {32767 16384 1 15 14}
+
 cleanupTests
