@@ -11,6 +11,7 @@ TYPICAL  := build/typical
 
 .PHONY: all setup typical fit stimulus generated unit signoff test clean plots gds
 .PHONY: records operating-points sweep-photocurrent powerup sweep-iref noise-budget crossings
+.PHONY: sweep-pulse monte-carlo
 
 all: typical
 
@@ -100,10 +101,11 @@ plots: gds
 # ------------------------------------------------------------------ records
 
 # Long runs outside CI. Each writes its table to build/rec/NAME/table.txt and
-# runs at most two simulations at a time. The crossing configuration is also
-# part of `make signoff`; its target here prints the table of its figures.
+# runs at most two simulations at a time, the Monte Carlo four. The crossing
+# configuration is also part of `make signoff`; its target here prints the
+# table of its figures.
 
-records: operating-points sweep-photocurrent powerup sweep-iref noise-budget
+records: operating-points sweep-photocurrent powerup sweep-iref noise-budget sweep-pulse monte-carlo
 
 operating-points:
 	$(TCLSH) tcl/records/operating_points.tcl
@@ -119,6 +121,12 @@ sweep-iref:
 
 noise-budget:
 	$(TCLSH) tcl/records/noise_budget.tcl
+
+sweep-pulse: gds
+	$(TCLSH) tcl/records/sweep_pulse.tcl
+
+monte-carlo: gds
+	$(TCLSH) tcl/records/monte_carlo.tcl
 
 crossings:
 	$(SIGNOFF) run signoff/crossings.toml
