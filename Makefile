@@ -8,6 +8,7 @@ RECORDS  := signoff/records.toml
 CONFIGS  := $(filter-out %.limits.toml $(RECORDS),$(wildcard signoff/*.toml))
 BENCHES  := ac pulse noise eye offset power loop rgc pdref
 TYPICAL  := build/typical
+SAMPLES  ?= 200
 
 .PHONY: all setup typical fit stimulus generated unit signoff test clean plots gds
 .PHONY: records operating-points sweep-photocurrent powerup sweep-iref noise-budget crossings
@@ -126,7 +127,7 @@ sweep-pulse: gds
 	$(TCLSH) tcl/records/sweep_pulse.tcl
 
 monte-carlo: gds
-	$(TCLSH) tcl/records/monte_carlo.tcl
+	$(TCLSH) tcl/records/monte_carlo.tcl $(SAMPLES)
 
 crossings:
 	$(SIGNOFF) run signoff/crossings.toml

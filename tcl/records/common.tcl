@@ -92,8 +92,8 @@ proc record::run {} {
 # ------------------------------------------------------------------ figures
 
 # Reads the figures that the one run under out printed, from its ngspice log
-# and its post script's log. signoff keeps only rows in values.csv, and these
-# benches have none.
+# and its post script's log, or from a command bench's log. signoff keeps
+# only rows in values.csv, and these benches have none.
 proc record::read_values {out} {
     variable root
     set folders [glob -nocomplain -type d [file join $root $out spec * *]]
@@ -103,7 +103,7 @@ proc record::read_values {out} {
     set folder [lindex $folders 0]
     set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
     set figures [dict create]
-    foreach name {run.log post.log} {
+    foreach name {run.log post.log command.log} {
         set path [file join $folder $name]
         if {![file exists $path]} {
             continue
