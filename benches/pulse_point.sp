@@ -7,7 +7,7 @@
 .include $ROOT/benches/stimulus/pulse_rz.inc
 .include $ROOT/cells/frontend.sp
 
-* the record sets both with at
+* defaults, set per run through at
 .param cpd=0.3p ipeak_ua=40
 
 * supply and bias references

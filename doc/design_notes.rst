@@ -395,6 +395,129 @@ better than 0.060 with the schematic pair. The shaping poles were therefore
 kept, and fit/chain.tcl still holds the schematic pair. The lower input pair
 raises ratio_spread from 0.011 to 0.020, against its 0.03 limit.
 
+3.7 Isolated pulse over Cpd and photocurrent
+--------------------------------------------
+
+`make sweep-pulse` on commit 4883dc3 (drawn core extracted) runs the
+isolated RZ pulse of the pulse bench with one photodiode capacitance and one
+peak photocurrent per run, Cpd 0.1 to 0.5 pF at 40 uA and 5 to 200 uA at
+Cpd 0.3 pF. The pulse-point testbench scales the generated 40 uA stimulus
+with a current-controlled source, and its post script checks the recorded
+input current against the run's peak current. The locked rows apply at
+40 uA and Cpd 0.2 to 0.4 pF only (Row yes), and the other points show how
+far the design holds. The sampling instant t_s is taken from the 50 %
+crossing of the input current. The figures at tt are listed in the following
+table.
+
+========  =========  =====  =====  ===========  =======  =========  ========  ===  =======
+Cpd (pF)  I_pk (uA)  r-     r+     ratio_error  isi (%)  Peak (mV)  t_s (ns)  Row  Verdict
+========  =========  =====  =====  ===========  =======  =========  ========  ===  =======
+0.1       40         0.210  0.274  0.040        2.23     61.3       0.912     no   met
+0.2       40         0.214  0.262  0.036        2.56     61.7       0.932     yes  met
+0.3       40         0.223  0.255  0.027        2.95     61.8       0.952     yes  met
+0.4       40         0.234  0.255  0.016        3.41     61.5       0.971     yes  met
+0.5       40         0.246  0.261  0.011        3.92     60.9       0.988     no   met
+0.3       5          0.208  0.251  0.042        2.84     8.0        0.944     no   met
+0.3       10         0.209  0.251  0.041        2.85     15.9       0.945     no   met
+0.3       20         0.212  0.252  0.038        2.87     31.6       0.947     no   met
+0.3       80         0.264  0.267  0.017        3.19     113.4      0.967     no   met
+0.3       120        0.336  0.286  0.086        3.56     149.6      0.991     no   missed
+0.3       200        0.571  0.340  0.321        4.83     179.6      1.063     no   missed
+========  =========  =====  =====  ===========  =======  =========  ========  ===  =======
+
+The same points at ss_cold are listed in the following table.
+
+========  =========  =====  =====  ===========  =======  =========  ========  ===  =======
+Cpd (pF)  I_pk (uA)  r-     r+     ratio_error  isi (%)  Peak (mV)  t_s (ns)  Row  Verdict
+========  =========  =====  =====  ===========  =======  =========  ========  ===  =======
+0.1       40         0.240  0.277  0.027        3.28     93.7       0.942     no   met
+0.2       40         0.243  0.262  0.012        3.68     94.6       0.962     yes  met
+0.3       40         0.252  0.251  0.002        4.15     94.9       0.982     yes  met
+0.4       40         0.263  0.247  0.013        4.76     94.8       1.001     yes  met
+0.5       40         0.275  0.250  0.025        5.48     94.3       1.019     no   met
+0.3       5          0.218  0.242  0.032        3.84     12.8       0.969     no   met
+0.3       10         0.220  0.242  0.030        3.86     25.6       0.970     no   met
+0.3       20         0.226  0.244  0.024        3.93     50.3       0.973     no   met
+0.3       80         0.359  0.278  0.109        4.97     154.4      1.013     no   missed
+0.3       120        0.545  0.316  0.295        6.22     176.0      1.061     no   missed
+0.3       200        0.846  0.472  0.596        12.28    183.0      1.167     no   missed
+========  =========  =====  =====  ===========  =======  =========  ========  ===  =======
+
+The same points at ss_hot are listed in the following table.
+
+========  =========  =====  =====  ===========  =======  =========  ========  ===  =======
+Cpd (pF)  I_pk (uA)  r-     r+     ratio_error  isi (%)  Peak (mV)  t_s (ns)  Row  Verdict
+========  =========  =====  =====  ===========  =======  =========  ========  ===  =======
+0.1       40         0.224  0.284  0.034        2.31     79.2       0.931     no   met
+0.2       40         0.228  0.272  0.022        2.72     79.9       0.951     yes  met
+0.3       40         0.237  0.265  0.015        3.19     80.0       0.971     yes  met
+0.4       40         0.248  0.265  0.015        3.74     79.6       0.991     yes  met
+0.5       40         0.261  0.271  0.021        4.34     78.9       1.009     no   met
+0.3       5          0.220  0.261  0.030        3.05     10.3       0.964     no   met
+0.3       10         0.221  0.261  0.029        3.06     20.6       0.965     no   met
+0.3       20         0.224  0.261  0.026        3.09     41.0       0.966     no   met
+0.3       80         0.285  0.278  0.035        3.50     145.2      0.988     no   met
+0.3       120        0.372  0.300  0.122        4.00     187.7      1.015     no   missed
+0.3       200        0.640  0.362  0.390        5.84     216.9      1.092     no   missed
+========  =========  =====  =====  ===========  =======  =========  ========  ===  =======
+
+At 40 uA the ratio spread over Cpd 0.2 to 0.4 pF is 0.020 at all three
+corners (limit 0.03), and 0.035 to 0.037 over Cpd 0.1 to 0.5 pF. Every point
+of the locked rows is met, and the tt points at 40 uA equal those of the CI
+pulse bench. Between 5 and 40 uA the ratio error stays at or below 0.042, so
+the pulse keeps its shape at low light. Above 40 uA the chain compresses. At
+tt the 80 uA peak is 113.4 mV, 92 % of twice the 40 uA peak, and r- rises
+from 0.223 to 0.264. The ratio error limit of 0.08 is missed at 120 and
+200 uA at tt and ss_hot, and from 80 uA at ss_cold (0.109, peak at 81 % of
+the linear value). At ss_cold and 200 uA the ISI also exceeds its limit
+(12.28 %). No run failed.
+
+3.8 Process and mismatch Monte Carlo
+------------------------------------
+
+`make monte-carlo` on commit 26a2725 (drawn core extracted, tt) runs the
+pulse bench (Cpd 0.2, 0.3 and 0.4 pF at 40 uA) on 200 samples of the kit's
+process spread and device mismatch. signoff's own samples draw mismatch
+only, so the montecarlo command bench of signoff/records.toml writes its
+deck itself. The deck takes signoff's header with the typical MOS, resistor
+and capacitor libraries replaced by the kit's statistical sections
+(mos_tt_stat, res_typ_stat and cap_typ_stat), in which the plain model files
+are swapped for those of the mismatch sections. The cells come from
+$SIGNOFF_NETLIST, and sample K runs with seed K on one thread.
+
+The statistical sections draw every global process parameter once per run
+with gauss() in a .param line, at the kit's one-sigma spread of a third of
+the corner span. The mismatch wrappers draw delvto, factuo, w and l of each
+device instance with agauss(). Both follow ``.option seed``. On a small deck
+of three devices, one seed gave identical drain currents and process
+parameters twice, while two seeds gave different ones. The record also runs
+seed 1 twice and requires identical figures, and requires seeds 1 and 2 to
+differ, which held (ratio error 0.028 and 0.053).
+
+Note that the pmos muew draw of the kit's statistical MOS library lacks the
+comma before num_sigmas, and ngspice then keeps that parameter at its
+nominal value. The deck therefore draws it again after the kit's files,
+with the 2.35 % spread that the library gives.
+
+One sample took 37 s on one core in a first run of one sample
+(`make monte-carlo SAMPLES=1`). 200 samples were therefore estimated at
+31 min on four workers, within one hour, and they resolve a yield to
+0.5 %. The run took 30.8 min. The figures are listed in the following
+table.
+
+============  =====  =====  =====  =====  ==========  =========
+Figure        Limit  Mean   Sigma  Worst  Worst seed  Yield (%)
+============  =====  =====  =====  =====  ==========  =========
+ratio_spread  0.03   0.020  0.002  0.025  130         100.0
+ratio_error   0.08   0.036  0.008  0.060  52          100.0
+isi_pct       8      3.40   0.28   4.28   195         100.0
+============  =====  =====  =====  =====  ==========  =========
+
+Every sample meets all three pulse rows, and no run failed. The mean ratio
+error equals the nominal tt figure (0.036), and the limits of ratio_error
+and ratio_spread lie 5.5 sigma above their means. The ISI varies little
+with process (worst 4.28 % against 8 %).
+
 4. Schematic conventions
 ========================
 

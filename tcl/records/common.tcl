@@ -73,9 +73,10 @@ proc record::feed {} {
     }
 }
 
-# Runs every queued job, two at a time, and returns the figures by key.
-# Any failed run stops the record with every failure listed.
-proc record::run {} {
+# Runs every queued job, workers at a time, and returns the figures by key.
+# Any failed run stops the record with every failure listed, unless the
+# caller names a variable to receive the failures by key.
+proc record::run {{kept ""}} {
     variable results
     variable failures
     variable root
@@ -83,7 +84,14 @@ proc record::run {} {
     set ::record::done 0
     record::feed
     vwait ::record::done
-    if {[llength $failures] > 0} {
+    if {$kept ne ""} {
+        upvar 1 $kept failed
+        set failed [dict create]
+        foreach failure $failures {
+            regexp {^([^:]+): (.*)$} $failure -> key message
+            dict set failed $key $message
+        }
+    } elseif {[llength $failures] > 0} {
         error [join $failures "\n"]
     }
     return $results

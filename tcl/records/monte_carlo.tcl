@@ -9,6 +9,7 @@ source [file join $record::root tcl montecarlo.tcl]
 set limits {ratio_spread 0.03 ratio_error 0.08 isi_pct 8}
 
 # Sample K draws with seed K. Seed 1 runs twice, and both runs must agree.
+# A sample whose run fails counts against every row.
 proc main {count} {
     global limits
     set out build/rec/monte_carlo
@@ -22,11 +23,20 @@ proc main {count} {
     }
     record::queue repeat_1 montecarlo tt $out/repeat_1 --at sample=1 --samples 0
     set started [clock milliseconds]
-    set results [record::run]
+    set results [record::run failed]
     set minutes [expr {([clock milliseconds] - $started) / 60000.0}]
 
     # reproducibility and independence of the draws
     set names [dict keys $limits]
+    set checked {sample_1 repeat_1}
+    if {$count > 1} {
+        lappend checked sample_2
+    }
+    foreach key $checked {
+        if {[dict exists $failed $key]} {
+            error "$key: [dict get $failed $key]"
+        }
+    }
     set first  [lmap name $names {record::figure $results sample_1 $name}]
     set repeat [lmap name $names {record::figure $results repeat_1 $name}]
     if {$first ne $repeat} {
@@ -41,19 +51,26 @@ proc main {count} {
 
     # figures of every sample, and the samples that miss a row
     set samples {}
+    set measured {}
     set missing [dict create]
     set lines [list [format "%-6s %14s %14s %14s" seed {*}$names]]
     for {set seed 1} {$seed <= $count} {incr seed} {
+        if {[dict exists $failed sample_$seed]} {
+            dict lappend missing all $seed
+            lappend lines [format "%-6d %s" $seed [dict get $failed sample_$seed]]
+            continue
+        }
+        lappend measured $seed
         set values [lmap name $names {record::figure $results sample_$seed $name}]
-        set failed 0
+        set met 1
         foreach name $names value $values {
             dict lappend samples $name $value
             if {$value > [dict get $limits $name]} {
                 dict lappend missing $name $seed
-                set failed 1
+                set met 0
             }
         }
-        if {$failed} {
+        if {!$met} {
             dict lappend missing all $seed
         }
         lappend lines [format "%-6d %14s %14s %14s" $seed {*}$values]
@@ -62,6 +79,9 @@ proc main {count} {
     puts $channel [join $lines "\n"]
     close $channel
 
+    if {[llength $measured] == 0} {
+        error "every sample failed"
+    }
     set rows {}
     foreach name $names {
         set limit [dict get $limits $name]
@@ -71,8 +91,8 @@ proc main {count} {
             [format %.${digits}f [dict get $figures mean]] \
             [format %.${digits}f [dict get $figures sigma]] \
             [format %.${digits}f [dict get $figures worst]] \
-            [expr {[dict get $figures worst_index] + 1}] \
-            [format %.1f [expr {100.0 * [dict get $figures yield]}]]]
+            [lindex $measured [dict get $figures worst_index]] \
+            [format %.1f [expr {100.0 * [dict get $figures yield] * [llength $measured] / $count}]]]
     }
     set all_met $count
     if {[dict exists $missing all]} {
@@ -91,6 +111,9 @@ proc main {count} {
         if {[dict exists $missing $name]} {
             lappend text "Seeds missing $name: [join [dict get $missing $name] {, }]."
         }
+    }
+    dict for {key message} $failed {
+        lappend text "Run $key failed: $message"
     }
     record::publish $out [join $text "\n"]
 }

@@ -7,8 +7,8 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 # limits of the ratio_error, isi and ratio_spread rows
 set limits {ratio_error 0.08 isi_pct 8 ratio_spread 0.03}
 
-# The rows hold at 40 uA for Cpd 0.2 to 0.4 pF; the other points are shown
-# only to see how far the design holds.
+# The locked rows apply at 40 uA and Cpd 0.2 to 0.4 pF. The other points
+# show how far the design holds.
 set row_cpds    {0.2 0.3 0.4}
 set row_current 40
 
