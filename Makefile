@@ -8,9 +8,11 @@ RECORDS  := signoff/records.toml
 CONFIGS  := $(filter-out %.limits.toml $(RECORDS),$(wildcard signoff/*.toml))
 BENCHES  := ac pulse noise eye offset power loop rgc pdref
 TYPICAL  := build/typical
+SAMPLES  ?= 200
 
 .PHONY: all setup typical fit stimulus generated unit signoff test clean plots gds tables
-.PHONY: records operating-points sweep-photocurrent powerup sweep-iref noise-budget crossings model-long
+.PHONY: records operating-points sweep-photocurrent powerup sweep-iref noise-budget crossings
+.PHONY: sweep-pulse monte-carlo model-long
 
 all: typical
 
@@ -107,10 +109,11 @@ tables:
 # ------------------------------------------------------------------ records
 
 # Long runs outside CI. Each writes its table to build/rec/NAME/table.txt and
-# runs at most two simulations at a time. The crossing configuration is also
-# part of `make signoff`; its target here prints the table of its figures.
+# runs at most two simulations at a time, the Monte Carlo four. The crossing
+# configuration is also part of `make signoff`; its target here prints the
+# table of its figures.
 
-records: operating-points sweep-photocurrent powerup sweep-iref noise-budget model-long
+records: operating-points sweep-photocurrent powerup sweep-iref noise-budget sweep-pulse monte-carlo model-long
 
 operating-points:
 	$(TCLSH) tcl/records/operating_points.tcl
@@ -126,6 +129,12 @@ sweep-iref:
 
 noise-budget:
 	$(TCLSH) tcl/records/noise_budget.tcl
+
+sweep-pulse: gds
+	$(TCLSH) tcl/records/sweep_pulse.tcl
+
+monte-carlo: gds
+	$(TCLSH) tcl/records/monte_carlo.tcl $(SAMPLES)
 
 crossings:
 	$(SIGNOFF) run signoff/crossings.toml
