@@ -510,4 +510,22 @@ proc model::eye_range {curve limit_pct} {
     return [list [lindex $curve $best 0] $top [lindex $curve $from 0] [lindex $curve $to 0]]
 }
 
+# Contiguous offsets around the point nearest x = 0 where the 0 V slicer
+# makes no error: returns {from_x to_x}, or {} when it errs there
+proc model::error_free {curve} {
+    if {[llength $curve] == 0} { error "model: empty eye scan" }
+    set centre 0
+    set k 0
+    foreach point $curve {
+        if {abs([lindex $point 0]) < abs([lindex $curve $centre 0])} { set centre $k }
+        incr k
+    }
+    if {[lindex $curve $centre 2] != 0} { return {} }
+    set from $centre
+    while {$from > 0 && [lindex $curve $from-1 2] == 0} { incr from -1 }
+    set to $centre
+    while {$to < [llength $curve] - 1 && [lindex $curve $to+1 2] == 0} { incr to }
+    return [list [lindex $curve $from 0] [lindex $curve $to 0]]
+}
+
 package provide skova::model 1.0

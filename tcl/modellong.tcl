@@ -91,6 +91,12 @@ proc long::main {} {
             eye_centre_pct_$tag   [lindex $centre_point 1] \
             errors_0v_$tag        $fewest \
             errors_0v_centre_$tag [lindex $centre_point 2]
+        set clean [model::error_free $curve]
+        if {[llength $clean] == 2} {
+            lappend figures \
+                error_free_from_ui_$tag [lindex $clean 0] \
+                error_free_to_ui_$tag   [lindex $clean 1]
+        }
         if {$from ne ""} {
             lappend figures \
                 range_from_ui_$tag $from \

@@ -439,4 +439,16 @@ test model-8.5 {the scan's ends cut the range} -body {
     model::eye_range {{-0.1 90 0} {0 95 0} {0.1 90 0}} 70
 } -result {0 95 -0.1 0.1}
 
+test model-8.6 {error-free offsets around the main cursor} -body {
+    model::error_free {{-0.4 10 12} {-0.3 40 0} {-0.1 80 0} {0 95 0} {0.1 80 0} {0.2 60 3} {0.3 40 0}}
+} -result {-0.3 0.1}
+
+test model-8.7 {the mirrored curve gives the mirrored range} -body {
+    model::error_free {{-0.3 40 0} {-0.2 60 3} {-0.1 80 0} {0 95 0} {0.1 80 0} {0.3 40 0} {0.4 10 12}}
+} -result {-0.1 0.3}
+
+test model-8.8 {errors at the main cursor leave no range} -body {
+    model::error_free {{-0.1 80 0} {0 95 1} {0.1 80 0}}
+} -result {}
+
 cleanupTests

@@ -42,6 +42,12 @@ proc main {} {
             } else {
                 lappend row - - 0
             }
+            if {[dict exists [dict get $results $corner] error_free_from_ui_$cpd]} {
+                lappend row [format "%+.3f to %+.3f" [{*}$figure error_free_from_ui_$cpd] \
+                    [{*}$figure error_free_to_ui_$cpd]]
+            } else {
+                lappend row none
+            }
             lappend row [format %.0f [{*}$figure errors_0v_centre_$cpd]] \
                 [expr {$centre >= 70 && [{*}$figure errors_0v_centre_$cpd] == 0 ? "met" : "missed"}]
             lappend rows $row
@@ -51,10 +57,12 @@ proc main {} {
         "The model runs one PRBS15 period (32767 RZ bits at 40 uA) after 6000 bits of\
          settling, with block parameters fitted at each corner. The eye opening is\
          over the model's own h(t_s), the offset is from the main cursor in bits,\
-         and the range holds the offsets where the eye is at least 70 %." \
+         the range holds the offsets where the eye is at least 70 %, and a slicer at\
+         0 V decides every bit right over the offsets named." \
         "" \
         [record::table {Corner "Cpd (pF)" "h(t_s) (mV)" "Eye at 0 (%)" "Best (%)"
-            "Best at (UI)" "70 % from" "70 % to" "Width (UI)" "Errors 0 V" Verdict} $rows]]
+            "Best at (UI)" "70 % from" "70 % to" "Width (UI)" "No errors at 0 V (UI)"
+            "Errors 0 V" Verdict} $rows]]
     record::publish $out [join $text "\n"]
 }
 
