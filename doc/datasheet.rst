@@ -223,8 +223,20 @@ the offset loop removes the gain.
 6. Timing tolerance
 ===================
 
-The penalty curve, eye opening against sampling offset, comes from the model
-record.
+The real-number model (model/, SystemVerilog, run in Icarus) is a chain of
+one module a block with a fixed-step update that is exact for an input held
+over each step. Its parameters come from block simulations at the corner
+being judged: the model testbench fits each block's transfer in the loaded
+chain with its zero and poles, and the gain stage's limit from a DC
+simulation of the stage, and then runs the model and the transistors on the
+same isolated pulse. On the model, one PRBS15 period of RZ bits at 40 µA is
+run after 6000 bits that let the offset loop settle, and the eye is scanned
+against the sampling offset. The curve at Cpd 0.3 pF is shown in the figure
+below.
+
+.. image:: penalty.png
+
+.. include:: model_tables.rst
 
 7. Layout
 =========

@@ -11,7 +11,8 @@ worked as a concrete failing case, the plan was then fixed, and every finding
 is tied to the bench, test or run that covers it. A second reading of the
 plan added cases S1 to S3. The landed circuit was reviewed again by reading
 its netlists and waveforms and by runs outside CI, which gave findings L1 to
-L10. Status reflects the runs named in section 5.
+L10. The review of the second landing, with the drawn core and the model,
+gave M1 to M5. Status reflects the runs named in section 6.
 
 2. Findings of the first review
 ===============================
@@ -268,7 +269,63 @@ The findings on the landed circuit are listed in the following table.
        bench and joins signoff's own tables, with limit and status.
      - CI on a fresh clone.
 
-5. Status
+5. Findings of the review of the second landing
+================================================
+
+The drawn core, the model and the records gave the findings in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - M1
+     - Block fits with poles only put the model's pulse peak 9.7 % above
+       the transistors' at tt (cursor error 0.097 against 0.03).
+     - serious
+     - Each block is fitted as N/D with its zero: the shapers' right-half-
+       plane zero near 16 GHz, the RGC's left-half-plane zero near 6 GHz,
+       the buffer's feedthrough, and three real poles for the gain stage.
+     - model bench (model_agreement at the four corners); tests model-4.1
+       to 4.4.
+   * - M2
+     - With linear blocks the model read 2.5 % high at tt and 7.5 % at
+       ss_cold, because the gain stage limits at 40 uA.
+     - serious
+     - The gain stage limits as VL tanh(x / VL), VL from a DC block
+       simulation of the stage loaded by the buffer.
+     - model bench; tests model-2.3 and model-5.1 to 5.5.
+   * - M3
+     - offset_data_mean was judged at tt only, since a row with samples
+       and no corners key runs at the typical corner, while L1 counted it
+       at four corners.
+     - moderate
+     - The row names the four corners.
+     - `signoff run signoff/frontend.toml`.
+   * - M4
+     - A slip of shaper2's input-node capacitors to a tenth of their size
+       (w=1.73u) kept ratio_error at 0.073 at tt (pulse bench, outside CI),
+       inside its 0.08, because the target is tolerant of pole placement.
+     - note
+     - The planted fault is the opposite slip, ten times the size (w=173u),
+       which both the pulse rows and the model's shaper2 pair row catch.
+       The tenth-size slip was run at tt only.
+     - faults shaping_capacitor_pulse and shaping_capacitor_model.
+   * - M5
+     - Coupling inside the signal arm of the drawn rgc_pair (8.4 fF between
+       the bgs and g1s columns) lowers the booster's loop gain from 3.22 to
+       2.98 at ss_cold.
+     - minor
+     - Not shielded. Removing it trades ratio_spread -0.002 against
+       ratio_error +0.004 at tt.
+     - design notes, section 3.7.
+
+6. Status
 =========
 
 Figures above come from the sign-off run named in the README and from the

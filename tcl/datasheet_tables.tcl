@@ -35,6 +35,8 @@ namespace eval datasheet {
         offset_data_mean "Output offset at the data mean, mean ± 3σ"      %.2f
         pdref_rejection  "Input current for 10 mV on the cathode net"     %.2f
         shaper1_f0       "shaper1 pole pair frequency"                    %.3f
+        shaper1_pair     "shaper1 pair frequency in the model"            %.3f
+        shaper2_pair     "shaper2 pair frequency in the model"            %.3f
     }
 
     variable units {dBOhm dBΩ deg ° uA µA}
