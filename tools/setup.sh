@@ -2,8 +2,9 @@
 # ------------------------------------------------------------------------------
 # setup.sh  Distribution packages of the Skova-Shaper project
 # ------------------------------------------------------------------------------
-# ngspice 45 with the kit's OSDI models, Magic, Netgen, KLayout, the IHP kit and
-# the sign-off command come with the machine, as no registry serves them.
+# ngspice 45 with the kit's OSDI models, Magic, Netgen, KLayout, Icarus
+# Verilog 13, the IHP kit and the sign-off command come with the machine, as
+# no registry serves them.
 set -euo pipefail
 
 packages="tcl tcllib make diffutils patch gnuplot-nox"
@@ -14,7 +15,7 @@ fi
 
 export PDK_ROOT="${PDK_ROOT:-/opt/pdk}"
 missing=0
-for tool in ngspice magic netgen klayout signoff tclsh make gnuplot; do
+for tool in ngspice magic netgen klayout iverilog vvp signoff tclsh make gnuplot; do
     command -v "$tool" > /dev/null || { echo "setup: $tool is not installed"; missing=1; }
 done
 test -d "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice" || { echo "setup: no IHP SG13G2 kit in $PDK_ROOT"; missing=1; }
