@@ -30,7 +30,7 @@ op
 * levels
 let in_v      = v(in)
 let sig_v     = v(xfe.sig)
-let xp_v      = v(xfe.xsh1.xp)
+let xp_v      = v(xfe.xsh1.xa.xp)
 let s1p_v     = v(xfe.s1p)
 let s2p_v     = v(xfe.s2p)
 let gp_v      = v(xfe.gp)
@@ -47,9 +47,9 @@ echo "vint_v = $&vint_v"
 
 * VDS minus the saturation voltage of the sinks in the signal path
 let rgc_sink_mv    = 1e3 * (@n.xfe.xrgc.xmss.nsg13_lv_nmos[vds] - @n.xfe.xrgc.xmss.nsg13_lv_nmos[vdss])
-let sh1_input_mv   = 1e3 * (@n.xfe.xsh1.xmat1.nsg13_lv_nmos[vds] - @n.xfe.xsh1.xmat1.nsg13_lv_nmos[vdss])
-let sh1_forward_mv = 1e3 * (@n.xfe.xsh1.xmbt.nsg13_lv_nmos[vds] - @n.xfe.xsh1.xmbt.nsg13_lv_nmos[vdss])
-let sh1_feedback_mv = 1e3 * (@n.xfe.xsh1.xmft.nsg13_lv_nmos[vds] - @n.xfe.xsh1.xmft.nsg13_lv_nmos[vdss])
+let sh1_input_mv   = 1e3 * (@n.xfe.xsh1.xa.xmat1.nsg13_lv_nmos[vds] - @n.xfe.xsh1.xa.xmat1.nsg13_lv_nmos[vdss])
+let sh1_forward_mv = 1e3 * (@n.xfe.xsh1.xa.xmbt.nsg13_lv_nmos[vds] - @n.xfe.xsh1.xa.xmbt.nsg13_lv_nmos[vdss])
+let sh1_feedback_mv = 1e3 * (@n.xfe.xsh1.xa.xmft.nsg13_lv_nmos[vds] - @n.xfe.xsh1.xa.xmft.nsg13_lv_nmos[vdss])
 let sh2_feedback_mv = 1e3 * (@n.xfe.xsh2.xmft.nsg13_lv_nmos[vds] - @n.xfe.xsh2.xmft.nsg13_lv_nmos[vdss])
 let gain_tail_mv   = 1e3 * (@n.xfe.xgain.xmt1.nsg13_lv_nmos[vds] - @n.xfe.xgain.xmt1.nsg13_lv_nmos[vdss])
 let buffer_sink_mv = 1e3 * (@n.xfe.xbuf.xm3.nsg13_lv_nmos[vds] - @n.xfe.xbuf.xm3.nsg13_lv_nmos[vdss])
@@ -66,7 +66,7 @@ echo "injection_mv = $&injection_mv"
 echo "sense_mv = $&sense_mv"
 
 * gate overdrive of the smallest-margin shaping capacitor, shaper1's output
-let cap_overdrive_mv = 1e3 * (@n.xfe.xsh1.xc2p.nsg13_lv_nmos[vgs] - @n.xfe.xsh1.xc2p.nsg13_lv_nmos[vth])
+let cap_overdrive_mv = 1e3 * (@n.xfe.xsh1.xa.xc2p.nsg13_lv_nmos[vgs] - @n.xfe.xsh1.xa.xc2p.nsg13_lv_nmos[vth])
 echo "cap_overdrive_mv = $&cap_overdrive_mv"
 .endc
 .end

@@ -27,8 +27,9 @@ Crep  rep  0    40f
 
 X1    in sig rep pdk vbn vbp vdda 0 rgc_pair
 
-* gate injection, off until the loop-gain run
+* gate and output injections, off until their runs
 Igate 0    x1.g1s dc 0 ac 0
+Iout  0    sig  dc 0 ac 0
 
 .control
 set num_threads=1
@@ -77,6 +78,35 @@ ac dec 20 1k 100G
 let ha = v(in) / v(x1.g1s)
 let T = -ha * {$hbplot}.hb
 wrdata rgc_loop.dat T
+
+* ---------------------------------------------------------------- input current gain
+* M1's drain current cannot be probed on the extracted cell, so its
+* short-circuit current over the photocurrent is taken as the output voltage
+* of a photodiode run over the output impedance of a run driven at sig.
+alter @Igate[acmag] = 0
+alter @Ipd[acmag] = 1
+ac dec 100 10Meg 20G
+let vsig_pd = v(sig)
+set pdplot = $curplot
+alter @Ipd[acmag] = 0
+alter @Iout[acmag] = 1
+ac dec 100 10Meg 20G
+let gi_mag  = mag({$pdplot}.vsig_pd / v(sig))
+let gi_mid  = -1
+let gi_find = -1
+let gi_peak = -1
+meas ac gi_mid find gi_mag at=30e6
+let gi_3db  = 0.7071 * gi_mid
+meas ac gi_peak max gi_mag
+meas ac gi_find when gi_mag=gi_3db fall=last
+let input_bw_ghz = gi_find / 1e9
+let input_peak   = gi_peak / gi_mid
+if gi_find < 0
+  echo "ERROR: input current gain bandwidth not measured"
+else
+  echo "input_bw_ghz = $&input_bw_ghz"
+  echo "input_peak = $&input_peak"
+end
 .endc
 
 .end

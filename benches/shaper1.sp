@@ -35,8 +35,7 @@ set wr_vecnames
 op
 let inp_dc  = v(inp)
 let outp_dc = v(outp)
-let xp_dc   = v(xdut.xp)
-print inp_dc outp_dc xp_dc
+print inp_dc outp_dc
 
 ac dec 40 1e5 2e10
 let vin  = v(inp) - v(inn)

@@ -10,8 +10,8 @@ XM2    mp   inn  t1   vss sg13_lv_nmos w=32u l=0.15u ng=8
 XMt1   t1   vbn  vss  vss sg13_lv_nmos w=52u l=1u    ng=13
 XR1p   vdd  mp   vss  rppd w=4u l=5.2u b=0
 XR1n   vdd  mn   vss  rppd w=4u l=5.2u b=0
-XC1p   vss  mp   vss  vss sg13_lv_nmos w=21u l=1u ng=2
-XC1n   vss  mn   vss  vss sg13_lv_nmos w=21u l=1u ng=2
+XC1p   vss  mp   vss  vss sg13_lv_nmos w=18u l=1u ng=2
+XC1n   vss  mn   vss  vss sg13_lv_nmos w=18u l=1u ng=2
 
 * second pair, as the first, with the faster pole
 XM3    outn mp   t2   vss sg13_lv_nmos w=32u l=0.15u ng=8

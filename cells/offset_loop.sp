@@ -51,8 +51,8 @@ XCint  vss  vint vss  vss sg13_lv_nmos w=90u l=8u ng=9
 * injection pair, degenerated for range and low injected noise. The tails are
 * resistors: an nmos sink would need its saturation voltage below si, which
 * leaves vint too high for the sense device at ss_cold and 50 uA.
-XM5    injs vint si   vss sg13_lv_nmos w=32u l=0.5u ng=8  $ drain adds ~20 fF to the RGC output
-XM6    injr vref sr   vss sg13_lv_nmos w=32u l=0.5u ng=8
+XM5    injs vint si   vss sg13_lv_nmos w=16u l=0.5u ng=4  $ drain adds ~10 fF to the RGC output
+XM6    injr vref sr   vss sg13_lv_nmos w=16u l=0.5u ng=4
 XRdeg  si   sr   vss  rppd w=0.5u l=4u b=0                 $ 2.1 kOhm
 XR7    si   vss  vss  rppd w=0.5u l=16u b=0                $ 8.4 kOhm, 29 to 31 uA over the corners
 XR8    sr   vss  vss  rppd w=0.5u l=16u b=0

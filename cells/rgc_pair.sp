@@ -12,10 +12,8 @@ XM1s   sig  g1s  in   vss sg13_lv_nmos w=16u  l=0.13u ng=8  $ 230 uA, wide for l
 XM1r   rep  g1r  inr  vss sg13_lv_nmos w=16u  l=0.13u ng=8
 XMSs   in   vbn  vss  vss sg13_lv_nmos w=16u  l=1u    ng=4  $ 4 units, 200 uA
 XMSr   inr  vbn  vss  vss sg13_lv_nmos w=16u  l=1u    ng=4
-XRDs   vdd  sig  vss      rppd         w=2u   l=7.5u  b=0   $ 1.0 kOhm
+XRDs   vdd  sig  vss      rppd         w=2u   l=7.5u  b=0   $ 1.0 kOhm, real pole with shaper1's input, the wiring and the injection drains
 XRDr   vdd  rep  vss      rppd         w=2u   l=7.5u  b=0
-XCSHs  vss  sig  vss  vss sg13_lv_nmos w=1.4u l=1u    ng=2  $ shaping capacitor, 16 fF, real pole with R_D, wiring and the injection drains
-XCSHr  vss  rep  vss  vss sg13_lv_nmos w=1.4u l=1u    ng=2
 
 * ---------------------------------------------------------------- photodiode dummy
 * Top plate on the input, so the bottom plate's substrate capacitance sits on

@@ -6,7 +6,15 @@
 * where L0 = gmF*R1 * gmB*R2, so w0 follows R*C of the loads and Q only the
 * gm*R products, which the bias law (inverse to the rppd sheet) holds.
 
+* Two identical slices share inputs, outputs and bias, which halves the noise
+* power of the stage against one slice at the same gain, w0 and Q. Their inner
+* nodes stay apart, as drawn, and carry the same voltages.
 .subckt shaper1 inp inn outp outn vbn vdd vss
+Xa     inp  inn  outp outn vbn  vdd  vss  shaper1_slice
+Xb     inp  inn  outp outn vbn  vdd  vss  shaper1_slice
+.ends shaper1
+
+.subckt shaper1_slice inp inn outp outn vbn vdd vss
 
 * input pair, 0.25 mA a side, degenerated for linearity and to hold the
 * stage gain near 1.3
@@ -37,4 +45,4 @@ XC1p   vss  xp   vss  vss sg13_lv_nmos w=18.4u l=1u ng=2
 XC1n   vss  xn   vss  vss sg13_lv_nmos w=18.4u l=1u ng=2
 XC2p   vss  outp vss  vss sg13_lv_nmos w=12.4u l=1u ng=2
 XC2n   vss  outn vss  vss sg13_lv_nmos w=12.4u l=1u ng=2
-.ends shaper1
+.ends shaper1_slice

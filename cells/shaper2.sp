@@ -5,42 +5,45 @@
 * constants tau the pair sits at w0 = sqrt(1 + L0)/tau and Q = sqrt(1 + L0)/2,
 * where L0 = gmF*R1 * gmB*R2, so w0 follows R*C of the loads and Q only the
 * gm*R products, which the bias law (inverse to the rppd sheet) holds.
+* Every pair carries 0.5 mA a side at the current density of a 0.25 mA stage
+* and every load half that stage's value, which keeps gain, w0 and Q and
+* halves the noise power referred to the input.
 
 .subckt shaper2 inp inn outp outn vbn vdd vss
 
-* input pair, 0.25 mA a side, degenerated for linearity and to hold the
+* input pair, 0.5 mA a side, degenerated for linearity and to hold the
 * stage gain near 1.3
-XMA1   xn   inp  sa1  vss sg13_lv_nmos w=24u l=0.15u ng=4
-XMA2   xp   inn  sa2  vss sg13_lv_nmos w=24u l=0.15u ng=4
-XRA    sa1  sa2  vss  rppd w=2u l=2u b=0
-XMAt1  sa1  vbn  vss  vss sg13_lv_nmos w=20u l=1u    ng=5
-XMAt2  sa2  vbn  vss  vss sg13_lv_nmos w=20u l=1u    ng=5
+XMA1   xn   inp  sa1  vss sg13_lv_nmos w=48u l=0.15u ng=8
+XMA2   xp   inn  sa2  vss sg13_lv_nmos w=48u l=0.15u ng=8
+XRA    sa1  sa2  vss  rppd w=4u l=2u b=0
+XMAt1  sa1  vbn  vss  vss sg13_lv_nmos w=40u l=1u    ng=10
+XMAt2  sa2  vbn  vss  vss sg13_lv_nmos w=40u l=1u    ng=10
 
-* forward pair, 0.25 mA a side
-XMB1   outn   xp   sb   vss sg13_lv_nmos w=24u l=0.15u ng=4
-XMB2   outp   xn   sb   vss sg13_lv_nmos w=24u l=0.15u ng=4
-XMBt   sb   vbn  vss  vss sg13_lv_nmos w=40u l=1u    ng=10
+* forward pair, 0.5 mA a side
+XMB1   outn   xp   sb   vss sg13_lv_nmos w=48u l=0.15u ng=8
+XMB2   outp   xn   sb   vss sg13_lv_nmos w=48u l=0.15u ng=8
+XMBt   sb   vbn  vss  vss sg13_lv_nmos w=80u l=1u    ng=20
 
-* feedback pair, 75 uA a side, sets L0 and so Q
-XMF1   xp   outp   sf   vss sg13_lv_nmos w=5.6u l=0.15u ng=2
-XMF2   xn   outn   sf   vss sg13_lv_nmos w=5.6u l=0.15u ng=2
-XMFt   sf   vbn  vss  vss sg13_lv_nmos w=12u l=1u    ng=3
+* feedback pair, 150 uA a side, sets L0 and so Q
+XMF1   xp   outp   sf   vss sg13_lv_nmos w=11.2u l=0.15u ng=4
+XMF2   xn   outn   sf   vss sg13_lv_nmos w=11.2u l=0.15u ng=4
+XMFt   sf   vbn  vss  vss sg13_lv_nmos w=24u l=1u    ng=6
 
 * loads
-XR1p   vdd  xp   vss  rppd w=2u l=4.8u b=0
-XR1n   vdd  xn   vss  rppd w=2u l=4.8u b=0
-XR2p   vdd  outp   vss  rppd w=2u l=6.7u b=0
-XR2n   vdd  outn   vss  rppd w=2u l=6.7u b=0
+XR1p   vdd  xp   vss  rppd w=4u l=4.8u b=0
+XR1n   vdd  xn   vss  rppd w=4u l=4.8u b=0
+XR2p   vdd  outp   vss  rppd w=4u l=6.7u b=0
+XR2n   vdd  outn   vss  rppd w=4u l=6.7u b=0
 
 * shaping capacitors, nmos in inversion at about 0.95 V
-XC1p   vss  xp   vss  vss sg13_lv_nmos w=17.3u l=1u ng=2
-XC1n   vss  xn   vss  vss sg13_lv_nmos w=17.3u l=1u ng=2
-XC2p   vss  outp   vss  vss sg13_lv_nmos w=11.3u l=1u ng=2
-XC2n   vss  outn   vss  vss sg13_lv_nmos w=11.3u l=1u ng=2
+XC1p   vss  xp   vss  vss sg13_lv_nmos w=34.6u l=1u ng=4
+XC1n   vss  xn   vss  vss sg13_lv_nmos w=34.6u l=1u ng=4
+XC2p   vss  outp   vss  vss sg13_lv_nmos w=27.6u l=1u ng=4  $ more than twice, the gain stage's input being a smaller share of the node
+XC2n   vss  outn   vss  vss sg13_lv_nmos w=27.6u l=1u ng=4
 
-Cw_xp   xp   vss 3f
-Cw_xn   xn   vss 3f
-Cw_outp   outp   vss 5f
-Cw_outn   outn   vss 5f
+Cw_xp   xp   vss 6f
+Cw_xn   xn   vss 6f
+Cw_outp   outp   vss 10f
+Cw_outn   outn   vss 10f
 
 .ends shaper2

@@ -550,6 +550,166 @@ by 0.004, so shielding those columns is not worth a layout change for the
 rows. The coupling between the halves of shaper1 is part of its extracted
 f0 of 1.259 GHz, inside its 1.10 to 1.34 GHz row.
 
+3.10 Attempts on the RGC pole budget and the noise stretch row
+--------------------------------------------------------------
+
+Two items stood open on commit 44e4463. The RGC input pair sat well below
+the 4 GHz budgeted for it at Cpd 0.4 pF, and the stretch row
+noise_stretch (450 nA) read 500 nA at ss_hot. Each figure below comes from a
+`signoff sim` run with the drawn core extracted, on signoff/frontend.toml,
+signoff/crossings.toml or signoff/core.toml, unless a copy of an extracted
+netlist is named.
+
+The rgc bench now prints the input pair as input_bw_ghz, the -3 dB frequency
+of M1's drain current over the photocurrent. The extracted cell has no probe
+for that current, so the bench divides the output voltage of a photodiode run
+by the output impedance of a second run driven at sig. Before the attempts it
+read 2.52 GHz at tt, 2.46 at ss_hot, 2.50 at ss_cold and 2.55 at ff_cold
+(Cpd 0.4 pF), and 3.61 GHz at tt on the schematic. The current-gain bandwidth
+is bounded by gm1 (1 + A) / (2 pi C_in). With gm1 = 2.28 mS at tt, a booster
+loop gain A of 2.6 and about 0.47 pF on the input, that bound is near 2.8 GHz,
+and the measured pair lies below it.
+
+The noise row integrates the input-referred density, so a device's share
+is its own integrated input-referred noise (ngspice's per-device inoise
+totals of the noise_budget bench, run on the extracted core with
+signoff/records.toml). These shares weigh the later stages more than the
+output noise over the 30 MHz transimpedance of section 3.4, because the RGC
+output pole lifts their input-referred density toward 1 GHz. The shares at
+ss_hot, Cpd 0.4 pF, added in power, are listed in the following table.
+
+===============  ===============  ======================
+Group            Before (nA rms)  Attempt N2 (nA rms)
+===============  ===============  ======================
+shaper1          249              179
+shaper2          193              140
+offset loop      174              152
+gain             99               101
+RGC input sinks  197              197
+RGC loads R_D    185              185
+booster M2       160              159
+RB, M1, others   108              107
+total            500.1            441.5
+===============  ===============  ======================
+
+The attempts and their verdicts are listed in the following table. The
+noise figures are at ss_hot, the input pair at Cpd 0.4 pF over the four
+corners.
+
+=======  ===============  =========================================  ================  ==========  =========
+Attempt  Item             Change                                     Input pair (GHz)  Noise (nA)  Verdict
+=======  ===============  =========================================  ================  ==========  =========
+N1       noise_stretch    shaper1 as two slices, shaper2 doubled     2.46 to 2.55      456.9       missed
+N2       noise_stretch    N1, CSH removed, injection devices halved  2.46 to 2.56      441.5       kept
+P1       rgc_pole_budget  booster M2 doubled, RB 0.75, shield        2.98 to 3.12      429.6       missed
+P2       rgc_pole_budget  P1, M1 and its sink at 1.5 times           3.70 to 3.90      519.7       missed
+P3       rgc_pole_budget  P1, M1 and its sink at twice the current   4.19 to 4.45      610.7       row fails
+=======  ===============  =========================================  ================  ==========  =========
+
+N1, shaper noise
+  The shapers gave 315 of the 500 nA, because their degenerated pairs see
+  only the RGC's 1 kOhm. shaper1 is drawn as two identical slices side by
+  side, which share their ports while their inner nodes stay apart, and
+  shaper2 has every device doubled at the same current density with its
+  loads halved. Gain, w0 and Q stay, and each stage's noise power halves.
+  The second slice added 30 fF to each RGC output (116.5 to 146.3 fF, from a
+  current driven into sig in a copy of the ac deck), which slowed that pole
+  and raised r+ by 0.05 at tt. The gain stage's first capacitors went from
+  21 to 11 um to restore the pulse, since its real pole and the RGC output
+  pole sit close and trade almost exactly. Shaper2's output capacitors went
+  from 22.6 to 27.6 um, because the gain stage's input is now a smaller part
+  of that node, which had moved the pair from 1.34 to 1.44 GHz. The noise
+  read 456.9 nA at ss_hot and 448.2 nA at tt, ratio_error 0.040 (tt), 0.033
+  (ss_hot), 0.022 (ss_cold) and 0.049 (ff_cold), and the power 9.60 mW. The
+  attempt missed at ss_hot and was not kept on its own.
+
+N2, lighter RGC outputs
+  In N1 the slower RGC output pole raised the later stages' density near
+  1 GHz. N2 keeps N1 and removes the RGC shaping capacitors (16 fF) from both
+  arms in schematic and layout, halves the offset loop's injection devices
+  to 16 um (about 10 fF less on each RGC output, with the same degeneration)
+  and sets the gain stage's first capacitors to 18 um. Its figures are in
+  the table below. The attempt met its item and was kept.
+
+P1, booster loop gain and speed
+  The booster gain and its pole set the pair together with gm1 and Cpd, and
+  the 8.4 fF between the bgs and g1s columns acts as a Miller capacitance
+  across the booster. M2 went to twice the width and current (0.36 mA more
+  for both arms) and RB to 0.75 of its length, which raises the peak loop
+  gain from 2.63 to 3.26 at tt, and the bgs to g1s coupling was taken to
+  ground as a shield would take it. The pair read 3.05 GHz (tt), 2.98
+  (ss_hot), 3.12 (ss_cold) and 3.11 (ff_cold), with a phase margin of at
+  least 76.1 deg, the transimpedance unchanged and the noise at 429.6 nA.
+  The attempt missed.
+
+P2, more M1 current
+  P1 with M1 and its sink at 300 uA and R_D at 0.7 kOhm, which holds the
+  output level for shaper1's input tails. The pair read 3.81 GHz (tt), 3.70
+  (ss_hot), 3.88 (ss_cold) and 3.90 (ff_cold), the transimpedance 62.1 dBOhm
+  at ff_cold and the noise 519.7 nA. The attempt missed, and its noise is
+  above the stretch row again.
+
+P3, twice the M1 current
+  P1 with M1 and its sink at 400 uA and R_D at 0.55 kOhm. The pair read
+  4.34 GHz (tt), 4.19 (ss_hot), 4.41 (ss_cold) and 4.45 (ff_cold), but the
+  transimpedance fell to 59.95 dBOhm at ff_cold against 62 and the noise
+  rose to 610.7 nA. The pair meets 4 GHz while a locked row fails, so the
+  attempt was not kept.
+
+P1 to P3 were evaluated on copies of the extracted netlists of N2 with the
+devices resized in place and were not drawn, since none could be kept. The
+wiring of the resized devices is therefore not extracted anew. Only more M1
+current lifts the pair to 4 GHz, and R_D must then fall by the same factor
+to hold shaper1's input tails at ss_hot (21 mV above saturation). That
+costs transimpedance and adds sink and R_D noise, so the budget conflicts
+with the transimpedance row and the noise goal on this input stage. The rows
+hold with the pair at 2.5 GHz (ratio_spread at most 0.021 against 0.03).
+P1 alone breaks nothing and would lower the noise to 429.6 nA.
+
+The rows of N2 over the four corners, against the figures of the README's
+run before the attempts, are listed in the following table. Pulse, ac,
+noise, eye (Cpd 0.4 pF), offset, loop, rgc, pdref, power and model ran at
+tt, ss_hot, ss_cold and ff_cold, the offset with 30 samples at ss_hot and
+tt, and the pulse also at ff_hot_wcs and ss_cold_bcs.
+
+================  ==================  =============  ==========================
+Row               Limit               Before         N2, worst (where)
+================  ==================  =============  ==========================
+transimpedance    >= 62 dBOhm         65.0           65.05 (ff_cold)
+ratio_spread      <= 0.03             0.020          0.021 (ss_hot)
+ratio_error       <= 0.08             0.046          0.046 (ff_cold)
+isi               <= 8 %              4.76           4.62 (ss_cold)
+noise             <= 700 nA           500            441.5 (ss_hot)
+noise_stretch     <= 450 nA           500            441.5 (ss_hot)
+offset            +-10 mV, 3 sigma    6.87           6.95 (ss_hot)
+eye               >= 70 %             95.8           95.9 (ss_cold)
+power             <= 11 mW            6.89           9.59 (tt)
+function          0 errors            0              0
+loop_stability    >= 60 deg           69.8           72.4 (ss_cold)
+loop_corner       <= 1000 kHz         311            279 (ss_cold)
+input_stability   >= 45 deg           76.5           74.7 (ss_cold, 0.2 pF)
+model_agreement   <= 0.03             0.014 (tt)     0.023 (ss_cold)
+offset_data_mean  +-10 mV, 3 sigma    7.07           7.57 (ss_hot)
+pdref_rejection   <= 10 uA            8.87           8.79 (ss_cold, 0.2 pF)
+pulse_drift       <= 1 mV             0.059          0.028 (ss_cold)
+eye_drift         <= 1 mV             0.157          0.126 (ss_cold)
+shaper1_pair      1.19 to 1.45 GHz    1.318 (tt)     1.276 to 1.335
+shaper2_pair      1.27 to 1.55 GHz    1.412 (tt)     1.361 to 1.411
+================  ==================  =============  ==========================
+
+The crossings gave ratio_error 0.051 at ff_hot_wcs and 0.062 at
+ss_cold_bcs, ratio_spread 0.019 and 0.020, and isi 3.20 and 3.09 %. The
+noise at Cpd 0.4 pF is 432.2 nA at tt, 379.2 at ss_cold and 415.9 at
+ff_cold. `signoff run signoff/core.toml` passed with zero DRC errors, an
+LVS match for both cells, shaper1's pair at 1.22 to 1.27 GHz, the booster
+loop's margin at 74.7 deg or more and both faults caught. The model's shaper
+pairs did not move (1.320 and 1.405 GHz at tt against 1.318 and 1.412). The
+photocurrent sweep at ss_cold (schematic) holds the sense device 71 mV above
+saturation at 50 uA, 18 mV less than before, because the narrower injection
+devices need a higher integrator level. shaper1 now covers 46.1 x 72.6 um
+(3347 um2). The planted shaping-capacitor fault follows shaper2's new sizes
+(w=346u for 34.6u).
+
 4. Schematic conventions
 ========================
 

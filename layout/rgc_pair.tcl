@@ -64,8 +64,6 @@ proc device {cell generator parameters} {
 set mos {viasrc 0 viadrn 0 viagate 100 topc 1 botc 0 conn_gates 1 doports 0 guard 0}
 device rgc_fast   sg13_lv_nmos [dict merge $mos {w 2 l 0.13 nf 4}]
 device rgc_sink   sg13_lv_nmos [dict merge $mos {w 4 l 1 nf 2}]
-set shape_w 0.7
-device rgc_shape  sg13_lv_nmos [dict merge $mos [list w $shape_w l 1 nf 2]]
 device rgc_diode  sg13_lv_nmos [dict merge $mos {w 1 l 0.13 nf 1}]
 device rgc_source sg13_lv_pmos [dict merge $mos {w 1.2 l 1 nf 1}]
 
@@ -235,23 +233,6 @@ hwire metal3 -21.3 -7.25 $column(rep)
 hwire metal3 -22.2 $column(bds) 10.15
 hwire metal3 -23.1 -10.15 $column(bdr)
 stack 1 4 0 $yr
-
-# ---------------------------------------------------------------- shaping capacitors
-
-foreach {x net} {-16.4 sig 16.4 rep} {
-    place rgc_shape $x $yr
-    set top [expr {$shape_w / 2.0 - 0.165}]
-    foreach dx {-1.38 0 1.38} {
-        rect metal1 [expr {$x + $dx - 0.135}] [expr {$yr - 1.55}] [expr {$x + $dx + 0.135}] [expr {$yr + $top}]
-    }
-    set inner [expr {$x > 0 ? 14.1 : -14.1}]
-    rect metal1 [expr {min($x - 1.52, $inner)}] [expr {$yr - 1.55}] \
-        [expr {max($x + 1.52, $inner)}] [expr {$yr - 1.25}]
-    vwire metal2 $x [expr {$yr + $shape_w / 2.0 + 0.1}] [expr {$yr + 1.6}] 0.6
-    via 2 $x [expr {$yr + 1.6}]
-    hwire metal3 [expr {$yr + 1.6}] $x $column($net)
-    via 3 $column($net) [expr {$yr + 1.6}]
-}
 
 # ---------------------------------------------------------------- bias resistors
 # Horizontal rows, each arm's gate end on its own side. The two arms' rows are

@@ -2,9 +2,10 @@
 # shaper1.tcl  Layout of the first shaping stage
 # ------------------------------------------------------------------------------
 # Run from the project root in Magic batch mode. Coordinates are in um, with
-# the cell's axis of symmetry at x = 0: the p half (xp, outp, sa1) lies left,
+# the slice's axis of symmetry at x = 0: the p half (xp, outp, sa1) lies left,
 # the n half right. Each row has its metal2 tracks below (sources, drains) and
-# above (gates); metal3 spines at mirrored x join the rows.
+# above (gates); metal3 spines at mirrored x join the rows. The stage is two
+# such slices side by side, joined at their ports only.
 
 set mos_keys {viasrc 0 viadrn 0 viagate 0 botc 0 conn_gates 1 doports 0}
 set pitch    0.6
@@ -61,7 +62,7 @@ rppd_cell sh1_rdegen  2
 rppd_cell sh1_rload_1 4.8
 rppd_cell sh1_rload_2 6.7
 
-load shaper1
+load shaper1_slice
 
 # ------------------------------------------------------------------------------
 # Tracks and connections
@@ -336,7 +337,7 @@ foreach {x y} $vias1 { via via1 metal1 metal2 $x $y }
 foreach {x y} $vias2 { via via2 metal2 metal3 $x $y }
 
 # ------------------------------------------------------------------------------
-# Ports and output
+# Slice labels
 # ------------------------------------------------------------------------------
 
 label_port inp  metal2 -3.4 [track_y r3 inp]
@@ -346,6 +347,65 @@ label_port outn metal3  3.6 [track_y r5 outn]
 label_port vbn  metal2 -4.4 [track_y r0 vbn]
 label_port vdd  metal2  0.0 $vdd_y
 label_port vss  metal3 [expr {-$edge_x}] [track_y r3 vss]
+
+# ------------------------------------------------------------------------------
+# Two slices and their joins
+# ------------------------------------------------------------------------------
+# The slice centres lie at +-edge_x, so the inner vss spines coincide on the
+# axis. Each port track is carried across the gap at its own height: inputs,
+# bias and vdd on metal2, which no other net uses there, and the outputs on
+# metal4 above the spines.
+
+load shaper1
+set slice_x $edge_x
+foreach x [list [expr {-$slice_x}] $slice_x] {
+    box 0 0 0 0
+    getcell shaper1_slice child 0 0 parent [um $x] 0um
+}
+
+# half width of a track's metal2, as drawn above for its group
+proc track_half {row net} {
+    set span 0.0
+    foreach key [array names ::hits $row,*] {
+        if {[group [lindex [split $key ,] 1]] ne [group $net]} continue
+        foreach x $::hits($key) {
+            set span [expr {max($span, abs($x) + 0.25)}]
+        }
+    }
+    return $span
+}
+
+proc bridge {row net} {
+    set inner [expr {$::slice_x - [track_half $row $net]}]
+    set y [track_y $row $net]
+    rect metal2 [expr {-$inner - 0.15}] [expr {$y - 0.15}] [expr {$inner + 0.15}] [expr {$y + 0.15}]
+}
+bridge r3 inp
+bridge r3 inn
+bridge r0 vbn
+rect metal2 [expr {-$slice_x + 7.3}] [expr {$vdd_y - 0.3}] [expr {$slice_x - 7.3}] [expr {$vdd_y + 0.3}]
+
+foreach {net dx} {outp -3.6 outn 3.6} {
+    set y [track_y r5 $net]
+    set left  [expr {-$slice_x + $dx}]
+    set right [expr {$slice_x + $dx}]
+    foreach x [list $left $right] {
+        via via3 metal3 metal4 $x $y
+    }
+    rect metal4 [expr {$left - 0.15}] [expr {$y - 0.15}] [expr {$right + 0.15}] [expr {$y + 0.15}]
+}
+
+# ------------------------------------------------------------------------------
+# Ports and output
+# ------------------------------------------------------------------------------
+
+label_port inp  metal2 0.0 [track_y r3 inp]
+label_port inn  metal2 0.0 [track_y r3 inn]
+label_port outp metal4 [expr {-$slice_x - 3.6}] [track_y r5 outp]
+label_port outn metal4 [expr {$slice_x + 3.6}] [track_y r5 outn]
+label_port vbn  metal2 0.0 [track_y r0 vbn]
+label_port vdd  metal2 0.0 $vdd_y
+label_port vss  metal3 0.0 [track_y r3 vss]
 
 select top cell
 puts "shaper1 bounding box [box values]"

@@ -17,7 +17,7 @@ set groups {
     {booster          "C1 and C2 plates"            {xfe.xrgc.xc1s xfe.xrgc.xc1r xfe.xrgc.xc2s xfe.xrgc.xc2r}}
     {M1               "signal arm"                  {xfe.xrgc.xm1s}}
     {M1               "replica arm"                 {xfe.xrgc.xm1r}}
-    {"RGC other"      "CSH and Cdum"                {xfe.xrgc.xcshs xfe.xrgc.xcshr xfe.xrgc.xcdum}}
+    {"RGC other"      "Cdum"                        {xfe.xrgc.xcdum}}
     {"RGC other"      "input clamp"                 {xfe.xclamp.*}}
     {injection        "M5, M6 pair"                 {xfe.xloop.xm5 xfe.xloop.xm6}}
     {injection        "R7, R8 tails"                {xfe.xloop.xr7 xfe.xloop.xr8}}

@@ -165,13 +165,14 @@ output pole from the input pair, so the measured figures are approximate.
 
 ## 5. Layout
 
-rgc_pair (82.5 × 98.5 um, 8122 um²) and shaper1 (23.3 × 72.6 um, 1692 um²)
+rgc_pair (82.5 × 98.5 um, 8122 um²) and shaper1 (46.1 × 72.6 um, 3347 um²)
 are drawn by Magic Tcl scripts in layout/ from the kit's device generators,
 followed by a KLayout pass that adds the resistor marks Magic leaves out.
 The two RGC arms share interleaved rows (M1, M2 and the sinks dummy s r r s
 dummy, RD and RB in one common-centroid row) with mirrored wiring, and
-shaper1's pairs are drawn A B B A with dummies, symmetric about the cell's
-axis. The drawn cells are shown in the figures below.
+shaper1 is two identical slices side by side, joined at their ports, whose
+pairs are drawn A B B A with dummies, symmetric about each slice's axis.
+The drawn cells are shown in the figures below.
 
 ![rgc_pair layout](doc/rgc_pair_layout.png)
 
