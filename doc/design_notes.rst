@@ -596,15 +596,15 @@ The attempts and their verdicts are listed in the following table. The
 noise figures are at ss_hot, the input pair at Cpd 0.4 pF over the four
 corners.
 
-=======  ===============  =========================================  ================  ==========  =========
-Attempt  Item             Change                                     Input pair (GHz)  Noise (nA)  Verdict
-=======  ===============  =========================================  ================  ==========  =========
-N1       noise_stretch    shaper1 as two slices, shaper2 doubled     2.46 to 2.55      456.9       missed
-N2       noise_stretch    N1, CSH removed, injection devices halved  2.46 to 2.56      441.5       kept
-P1       rgc_pole_budget  booster M2 doubled, RB 0.75, shield        2.98 to 3.12      429.6       missed
-P2       rgc_pole_budget  P1, M1 and its sink at 1.5 times           3.70 to 3.90      519.7       missed
-P3       rgc_pole_budget  P1, M1 and its sink at twice the current   4.19 to 4.45      610.7       row fails
-=======  ===============  =========================================  ================  ==========  =========
+=======  ===============  ==========================================  ================  ==========  =========
+Attempt  Item             Change                                      Input pair (GHz)  Noise (nA)  Verdict
+=======  ===============  ==========================================  ================  ==========  =========
+N1       noise_stretch    shaper1 as two slices, shaper2 doubled      2.46 to 2.55      456.9       missed
+N2       noise_stretch    N1, CSH removed, injection devices halved   2.46 to 2.56      441.5       kept
+P1       rgc_pole_budget  booster M2 doubled, RB 0.75, shield column  2.74 to 2.86      431.2       missed
+P2       rgc_pole_budget  P1's booster, M1 and its sink at 1.5 times  3.70 to 3.90      519.7       missed
+P3       rgc_pole_budget  P1's booster, M1 and its sink at twice      4.19 to 4.45      610.7       row fails
+=======  ===============  ==========================================  ================  ==========  =========
 
 N1, shaper noise
   The shapers gave 315 of the 500 nA, because their degenerated pairs see
@@ -634,37 +634,44 @@ N2, lighter RGC outputs
 P1, booster loop gain and speed
   The booster gain and its pole set the pair together with gm1 and Cpd, and
   the 8.4 fF between the bgs and g1s columns acts as a Miller capacitance
-  across the booster. M2 went to twice the width and current (0.36 mA more
-  for both arms) and RB to 0.75 of its length, which raises the peak loop
-  gain from 2.63 to 3.26 at tt, and the bgs to g1s coupling was taken to
-  ground as a shield would take it. The pair read 3.05 GHz (tt), 2.98
-  (ss_hot), 3.12 (ss_cold) and 3.11 (ff_cold), with a phase margin of at
-  least 76.1 deg, the transimpedance unchanged and the noise at 429.6 nA.
-  The attempt missed.
+  across the booster. M2 went to twice the width and current in schematic
+  and layout (units of eight fingers, 0.36 mA more for both arms) and RB to
+  15 um (2.0 kOhm). A vss Metal4 column now runs between the bgs and g1s
+  columns, with g1s and bds moved out by one pitch, which brought their
+  coupling from 8.4 to 3.1 fF. DRC and LVS passed. The peak loop gain rose
+  from 2.63 to 3.02 at tt, and the pair read 2.80 GHz (tt), 2.74 (ss_hot),
+  2.83 (ss_cold) and 2.86 (ff_cold), with a phase margin of at least
+  74.9 deg. The noise fell to 431.2 nA, ratio_spread to 0.015 at tt and
+  ss_hot, ratio_error read 0.036 (tt) and 0.041 (ss_hot), and the power rose
+  to 9.93 mW. The attempt missed and was reverted.
 
 P2, more M1 current
-  P1 with M1 and its sink at 300 uA and R_D at 0.7 kOhm, which holds the
-  output level for shaper1's input tails. The pair read 3.81 GHz (tt), 3.70
-  (ss_hot), 3.88 (ss_cold) and 3.90 (ff_cold), the transimpedance 62.1 dBOhm
-  at ff_cold and the noise 519.7 nA. The attempt missed, and its noise is
-  above the stretch row again.
+  P1's booster with M1 and its sink at 300 uA and R_D at 0.7 kOhm, which
+  holds the output level for shaper1's input tails. The pair read 3.81 GHz
+  (tt), 3.70 (ss_hot), 3.88 (ss_cold) and 3.90 (ff_cold), the transimpedance
+  62.1 dBOhm at ff_cold and the noise 519.7 nA. The attempt missed, and its
+  noise is above the stretch row again.
 
 P3, twice the M1 current
-  P1 with M1 and its sink at 400 uA and R_D at 0.55 kOhm. The pair read
-  4.34 GHz (tt), 4.19 (ss_hot), 4.41 (ss_cold) and 4.45 (ff_cold), but the
-  transimpedance fell to 59.95 dBOhm at ff_cold against 62 and the noise
-  rose to 610.7 nA. The pair meets 4 GHz while a locked row fails, so the
+  P1's booster with M1 and its sink at 400 uA and R_D at 0.55 kOhm. The pair
+  read 4.34 GHz (tt), 4.19 (ss_hot), 4.41 (ss_cold) and 4.45 (ff_cold), but
+  the transimpedance fell to 59.95 dBOhm at ff_cold against 62 and the noise
+  rose to 610.7 nA. The copy meets 4 GHz while a locked row fails, so the
   attempt was not kept.
 
-P1 to P3 were evaluated on copies of the extracted netlists of N2 with the
-devices resized in place and were not drawn, since none could be kept. The
-wiring of the resized devices is therefore not extracted anew. Only more M1
+P2 and P3 were evaluated on copies of the extracted netlists of N2, with
+M2, RB, M1, its sink and R_D resized in place and the bgs to g1s coupling
+taken to ground, and were not drawn, since neither could be kept. The same
+copy with P1's changes alone read 2.98 to 3.12 GHz, 0.24 GHz above the drawn
+P1, because the resized devices bring no new wiring or junctions there. The
+pair of P2 and P3 is therefore likely high by as much. Only more M1
 current lifts the pair to 4 GHz, and R_D must then fall by the same factor
 to hold shaper1's input tails at ss_hot (21 mV above saturation). That
 costs transimpedance and adds sink and R_D noise, so the budget conflicts
 with the transimpedance row and the noise goal on this input stage. The rows
 hold with the pair at 2.5 GHz (ratio_spread at most 0.021 against 0.03).
-P1 alone breaks nothing and would lower the noise to 429.6 nA.
+P1 held every row it was run for (rgc, pulse at tt and ss_hot, noise at
+ss_hot, power) and would widen the noise goal's margin from 8.5 to 18.8 nA.
 
 The rows of N2 over the four corners, against the figures of the README's
 run before the attempts, are listed in the following table. Pulse, ac,
