@@ -24,10 +24,10 @@ Vpdb    pdbi  pdb   0
 Cpdb    pdb   pdk   0.3p
 Rpdb    pdb   in    20
 Xrgc    in    sig   rep   pdk   irefbn vbp vdd 0 rgc_pair
-Xsh1    sig   rep   s1p   s1n   irefbn vdd 0 shaper1
-Xsh2    s1p   s1n   s2p   s2n   irefbn vdd 0 shaper2
-Xgain   s2p   s2n   gp    gn    irefbn vdd 0 gain
-Xbuf    gp    gn    outp  outn  irefbn vdd 0 buffer
+Xsh1    sig   rep   s1p   s1n   irefbp vdd 0 shaper1
+Xsh2    s1p   s1n   s2p   s2n   irefbp vdd 0 shaper2
+Xgain   s2p   s2n   gp    gn    irefbp vdd 0 gain
+Xbuf    gp    gn    outp  outn  irefbp vdd 0 buffer
 Cloadp  outp  0     50f
 Cloadn  outn  0     50f
 Vinjp   outp  sensep dc 0 ac 0.5

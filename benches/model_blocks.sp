@@ -28,8 +28,8 @@ Bcm     gcm   0     v = 0.5 * (v(xfe.s2p) + v(xfe.s2n))
 Vdiff   gdiff 0     0
 Bgp     ginp  0     v = v(gcm) + 0.5 * v(gdiff)
 Bgn     ginn  0     v = v(gcm) - 0.5 * v(gdiff)
-Xgain   ginp  ginn  gop   gon   iref_n vdd 0 gain
-Xbuf    gop   gon   bop   bon   iref_n vdd 0 buffer
+Xgain   ginp  ginn  gop   gon   iref_p vdd 0 gain
+Xbuf    gop   gon   bop   bon   iref_p vdd 0 buffer
 Cw_gop  gop   0     6f
 Cw_gon  gon   0     6f
 

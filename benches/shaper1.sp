@@ -23,8 +23,8 @@ Isp     inp   0     230u
 Isn     inn   0     230u
 
 * stage under test, loaded by the next stage and its wiring
-Xdut    inp   inn   outp  outn  iref_n vdd 0 shaper1
-Xnext   outp  outn  s2p   s2n   iref_n vdd 0 shaper2
+Xdut    inp   inn   outp  outn  iref_p vdd 0 shaper1
+Xnext   outp  outn  s2p   s2n   iref_p vdd 0 shaper2
 Cwp     outp  0     6f
 Cwn     outn  0     6f
 

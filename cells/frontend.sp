@@ -11,11 +11,11 @@ Xbias   iref_n iref_p vbp vdd vss bias
 Xrgc    in   sig  rep  pdref iref_n vbp vdd vss rgc_pair
 Xclamp  in   vdd  vss  input_clamp
 
-* shaping network, gain and output buffer
-Xsh1    sig  rep  s1p  s1n  iref_n vdd vss shaper1
-Xsh2    s1p  s1n  s2p  s2n  iref_n vdd vss shaper2
-Xgain   s2p  s2n  gp   gn   iref_n vdd vss gain
-Xbuf    gp   gn   outp outn iref_n vdd vss buffer
+* shaping network, gain and output buffer, on the low-overdrive line
+Xsh1    sig  rep  s1p  s1n  iref_p vdd vss shaper1
+Xsh2    s1p  s1n  s2p  s2n  iref_p vdd vss shaper2
+Xgain   s2p  s2n  gp   gn   iref_p vdd vss gain
+Xbuf    gp   gn   outp outn iref_p vdd vss buffer
 
 * offset loop, senses the outputs and sinks from both RGC outputs
 Xloop   outp outn sig  rep  iref_n vbp vdd vss offset_loop

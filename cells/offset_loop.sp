@@ -28,11 +28,12 @@ XM1    dm   fp   vsp  vdd sg13_lv_pmos w=8u  l=4u  ng=2
 XM2    vint fn   vsp  vdd sg13_lv_pmos w=8u  l=4u  ng=2
 
 * degenerated mirror load. The drop across the rhigh legs sets vint so that the
-* sense device keeps 85 mV above its saturation voltage at 50 uA and ss_cold.
+* sense device keeps 60 mV above its saturation voltage at 50 uA and ss_cold,
+* with the outputs at 0.37 V there.
 XM3    dm   dm   sm3  vss sg13_lv_nmos w=2.4u l=8u  ng=1
 XM4    vint dm   sm4  vss sg13_lv_nmos w=2.4u l=8u  ng=1
-XRm3   sm3  vss  vss  rhigh w=0.5u l=32u b=0
-XRm4   sm4  vss  vss  rhigh w=0.5u l=32u b=0
+XRm3   sm3  vss  vss  rhigh w=0.5u l=20u b=0
+XRm4   sm4  vss  vss  rhigh w=0.5u l=20u b=0
 
 * quiet reference for the injection pair. A third sense device, driven by
 * the common mode of the filtered inputs, feeds a copy of the diode, so vref
@@ -42,10 +43,10 @@ XRcp   fp   fcm  vss  rhigh w=0.5u l=150u b=0
 XRcn   fn   fcm  vss  rhigh w=0.5u l=150u b=0
 XM9    vref fcm  vsp  vdd sg13_lv_pmos w=8u  l=4u  ng=2
 XM10   vref vref sm10 vss sg13_lv_nmos w=2.4u l=8u  ng=1
-XRm10  sm10 vss  vss  rhigh w=0.5u l=32u b=0
+XRm10  sm10 vss  vss  rhigh w=0.5u l=20u b=0
 XCref  vss  vref vss  vss sg13_lv_nmos w=20u l=8u ng=2
 
-* integrating capacitor, inversion at vint 0.63 to 0.82 V
+* integrating capacitor, inversion at vint 0.50 to 0.63 V
 XCint  vss  vint vss  vss sg13_lv_nmos w=90u l=8u ng=9
 
 * injection pair, degenerated for range and low injected noise. The tails are

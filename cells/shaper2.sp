@@ -13,18 +13,18 @@
 XMA1   xn   inp  sa1  vss sg13_lv_nmos w=24u l=0.15u ng=4
 XMA2   xp   inn  sa2  vss sg13_lv_nmos w=24u l=0.15u ng=4
 XRA    sa1  sa2  vss  rppd w=2u l=2u b=0
-XMAt1  sa1  vbn  vss  vss sg13_lv_nmos w=20u l=1u    ng=5
-XMAt2  sa2  vbn  vss  vss sg13_lv_nmos w=20u l=1u    ng=5
+XMAt1  sa1  vbn  vss  vss sg13_lv_nmos w=40u l=1u    ng=5
+XMAt2  sa2  vbn  vss  vss sg13_lv_nmos w=40u l=1u    ng=5
 
 * forward pair, 0.25 mA a side
 XMB1   outn   xp   sb   vss sg13_lv_nmos w=24u l=0.15u ng=4
 XMB2   outp   xn   sb   vss sg13_lv_nmos w=24u l=0.15u ng=4
-XMBt   sb   vbn  vss  vss sg13_lv_nmos w=40u l=1u    ng=10
+XMBt   sb   vbn  vss  vss sg13_lv_nmos w=80u l=1u    ng=10
 
 * feedback pair, 75 uA a side, sets L0 and so Q
 XMF1   xp   outp   sf   vss sg13_lv_nmos w=5.6u l=0.15u ng=2
 XMF2   xn   outn   sf   vss sg13_lv_nmos w=5.6u l=0.15u ng=2
-XMFt   sf   vbn  vss  vss sg13_lv_nmos w=12u l=1u    ng=3
+XMFt   sf   vbn  vss  vss sg13_lv_nmos w=24u l=1u    ng=3
 
 * loads
 XR1p   vdd  xp   vss  rppd w=2u l=4.8u b=0

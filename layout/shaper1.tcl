@@ -52,9 +52,9 @@ proc rppd_cell {name l} {
 
 mos_cell sh1_input    6    0.15 2
 mos_cell sh1_feedback 2.9  0.15 1
-mos_cell sh1_tail_a   4    1    5
-mos_cell sh1_tail_b   4    1    10
-mos_cell sh1_tail_f   4    1    3
+mos_cell sh1_tail_a   8    1    5
+mos_cell sh1_tail_b   8    1    10
+mos_cell sh1_tail_f   8    1    3
 mos_cell sh1_cap_1    9.2  1    2
 mos_cell sh1_cap_2    6.2  1    2
 rppd_cell sh1_rdegen  2
@@ -182,23 +182,24 @@ proc pair {net_p net_n x points} {
 # that every drain faces the axis the same way as its mirror image.
 
 # feedback tail
+set tail_half [expr {[lindex $device(sh1_tail_f) 0] / 2.0}]
 set bottom [tracks_below r0 {sf vss}]
-set y0 [expr {$bottom + 2.275}]
-tracks_above r0 {vbn} [expr {$y0 + 2.275}]
+set y0 [expr {$bottom + $tail_half + 0.275}]
+tracks_above r0 {vbn} [expr {$y0 + $tail_half + 0.275}]
 place_mos sh1_tail_f 0 $y0 r0 {vss sf vss sf} vbn
-both_ties [expr {$y0 - 2.0}] [expr {$y0 + 1.8}] r0
+both_ties [expr {$y0 - $tail_half}] [expr {$y0 + $tail_half - 0.2}] r0
 
 # forward tail
 set bottom [tracks_below r1 {sb vss}]
-set y1 [expr {$bottom + 2.275}]
-tracks_above r1 {vbn} [expr {$y1 + 2.275}]
+set y1 [expr {$bottom + $tail_half + 0.275}]
+tracks_above r1 {vbn} [expr {$y1 + $tail_half + 0.275}]
 place_mos sh1_tail_b 0 $y1 r1 {vss sb vss sb vss sb vss sb vss sb vss} vbn
-both_ties [expr {$y1 - 2.0}] [expr {$y1 + 1.8}] r1
+both_ties [expr {$y1 - $tail_half}] [expr {$y1 + $tail_half - 0.2}] r1
 
 # input tails and degeneration
 set bottom [tracks_below r2 {sa vss}]
-set y2 [expr {$bottom + 2.275}]
-tracks_above r2 {vbn} [expr {$y2 + 2.275}]
+set y2 [expr {$bottom + $tail_half + 0.275}]
+tracks_above r2 {vbn} [expr {$y2 + $tail_half + 0.275}]
 place_mos sh1_tail_a -6.34 $y2 r2 {vss sa1 vss sa1 vss sa1} vbn
 place_mos sh1_tail_a  6.34 $y2 r2 {sa2 vss sa2 vss sa2 vss} vbn
 getcell sh1_rdegen 90 child 0 0 parent [um 0] [um $y2]
@@ -206,7 +207,7 @@ set ty [track_y r2 vss]
 rect metal1 -0.15 [expr {$y2 - 1.5}] 0.15 [expr {$ty - 0.15}]
 lappend vias1 0 $ty
 hit r2 vss 0
-both_ties [expr {$y2 - 2.0}] [expr {$y2 + 1.8}] r2
+both_ties [expr {$y2 - $tail_half}] [expr {$y2 + $tail_half - 0.2}] r2
 
 # input pair
 set bottom [tracks_below r3 {sa1 xn xp sa2 vss}]

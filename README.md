@@ -54,7 +54,7 @@ following table.
 | pdref | input | return of the replica's dummy capacitor, tied to the photodiode's cathode net |
 | outp, outn | output | shaped differential pulse, 50 fF each |
 | iref_n | input | reference current for the nmos sink line, drawn from vdd |
-| iref_p | input | reference current for the pmos source line, drawn from vdd |
+| iref_p | input | reference current for the pmos source line and the low-overdrive sink line of the shaping chain and buffer, drawn from vdd |
 | vdd, vss | supply | 1.14 to 1.26 V |
 
 Both reference currents must follow one law within ±5 %: 50 uA at 27 C,
@@ -66,8 +66,9 @@ resistor. Every bench applies the law through benches/fixture.sp.
 The offset loop holds the mean of the differential output at 0 V, and the
 limiting amplifier decides at 0 V. The function rows count errors there; the
 zero level sits about 0.37·h(t_s) below 0 V for RZ PRBS7, and the eye at 0 V
-is 0.86 bit wide at ss_cold, Cpd 0.4 pF. The output common mode is 0.45 to
-0.66 V over the corners. pdref must be tied to the photodiode's cathode net,
+is 0.86 bit wide at ss_cold, Cpd 0.4 pF. The output common mode is 0.37 to
+0.58 V over the locked corners and at most 0.59 V at the crossings (design
+notes, section 1). pdref must be tied to the photodiode's cathode net,
 so that a disturbance there reaches both arms alike.
 
 ## 3. Results
@@ -154,18 +155,21 @@ extracted, are compared in the following table. The extraction fits an
 all-pole K/D(s) to each stage's transfer over 10 MHz to 4 GHz. It ignores the
 feedthrough zeros of the pairs, and for the RGC it does not separate the
 output pole from the input pair, so the measured figures are approximate.
+The buffer's pole fell from 15.8 to 9.0 GHz when its followers were made
+smaller to lower the output common mode (design notes, section 3.9). The fit
+still holds 15.8 GHz, and every row holds with the built network.
 
 | Stage | Target | Measured (tt, extracted core) | Stage gain |
 |---|---|---|---|
-| rgc output | real 0.88 GHz | pair 1.34 GHz, Q 0.74, and real 7.4 GHz (input pair included) | 949 Ω |
-| shaper1 | pair 1.22 GHz, Q 0.90 | pair 1.26 GHz, Q 0.77 | 1.28 |
-| shaper2 | pair 1.29 GHz, Q 0.90 | pair 1.34 GHz, Q 0.76 | 1.29 |
-| gain | real 3.58 and 0.86 GHz | pair 1.60 GHz, Q 0.54 (two real poles near 1.6 GHz) | 1.66 |
-| buffer | fixed, 15.8 GHz | real 15.8 GHz | 0.84 |
+| rgc output | real 0.88 GHz | pair 1.35 GHz, Q 0.74, and real 7.3 GHz (input pair included) | 949 Ω |
+| shaper1 | pair 1.22 GHz, Q 0.90 | pair 1.28 GHz, Q 0.77 | 1.30 |
+| shaper2 | pair 1.29 GHz, Q 0.90 | pair 1.36 GHz, Q 0.76 | 1.31 |
+| gain | real 3.58 and 0.86 GHz | pair 1.70 GHz, Q 0.53 (two real poles near 1.7 GHz) | 1.72 |
+| buffer | fixed, 15.8 GHz | real 9.0 GHz | 0.84 |
 
 ## 5. Layout
 
-rgc_pair (82.5 × 98.5 um, 8122 um²) and shaper1 (23.3 × 72.6 um, 1692 um²)
+rgc_pair (82.5 × 98.5 um, 8122 um²) and shaper1 (23.3 × 84.6 um, 1971 um²)
 are drawn by Magic Tcl scripts in layout/ from the kit's device generators,
 followed by a KLayout pass that adds the resistor marks Magic leaves out.
 The two RGC arms share interleaved rows (M1, M2 and the sinks dummy s r r s
