@@ -59,7 +59,7 @@ pdref      input      return of the replica's dummy capacitor
 outp       output     shaped pulse, positive side, 50 fF load
 outn       output     shaped pulse, negative side, 50 fF load
 iref_n     input      reference current for the nmos sink line, drawn from vdd
-iref_p     input      reference current for the pmos source line, drawn from vdd
+iref_p     input      reference current for the pmos line and the shaping chain's sinks
 vdd        supply     1.14 to 1.26 V
 vss        supply     ground
 =========  =========  ==========================================================
@@ -94,7 +94,7 @@ below 0 V by about a third of the pulse peak h(t_s). The eye testbench prints
 the levels in the following table beside its rows. They come from the same
 `signoff run signoff/frontend.toml` as section 4 (commit d1394a9, rgc_pair and
 shaper1 extracted), except the common mode, which comes from
-`make operating-points` on commit 1a31eba (schematic, Cpd 0.3 pF, dark).
+`make operating-points` on commit ac5ac90 (schematic, Cpd 0.3 pF, dark).
 
 ========================  ======  ======  ======  ====  ===================  ===================
 Figure                    Min     Typ     Max     Unit  Min at               Max at
@@ -102,12 +102,12 @@ Figure                    Min     Typ     Max     Unit  Min at               Max
 Pulse peak h(t_s), 40 µA  49.5    62.9    99.6    mV    ff_cold, Cpd 0.4 pF  ss_cold, Cpd 0.4 pF
 Zero level of RZ PRBS7    −35.9   −22.0   −17.0   mV    ss_cold, Cpd 0.2 pF  ff_cold, Cpd 0.4 pF
 Eye width at 0 V          0.854   0.859   0.868   UI    ss_cold, Cpd 0.2 pF  ss_hot, Cpd 0.4 pF
-Output common mode        0.452   0.573   0.661   V     ss_cold              ff_cold
+Output common mode        0.373   0.480   0.575   V     ss_cold              ff_cold
 ========================  ======  ======  ======  ====  ===================  ===================
 
 The typical figures are those of the tt run at Cpd 0.3 pF. The common mode
-reaches 0.661 V at ff_cold, above the 0.6 V that the interface allows, and
-stands as an open item (section 8).
+stays inside the 0.2 to 0.6 V of the interface, and reaches 0.593 V at the
+crossing of ff, 1.26 V and 85 °C with bcs passives.
 
 2.4 Photodiode connection
 -------------------------
@@ -241,7 +241,7 @@ LVS of `signoff run signoff/core.toml`, which reports the same areas.
 Cell      Width (µm)  Height (µm)  Area (µm²)  Devices
 ========  ==========  ===========  ==========  =======
 rgc_pair  82.50       98.45        8122        26
-shaper1   23.30       72.60        1692        19
+shaper1   23.30       84.60        1971        19
 ========  ==========  ===========  ==========  =======
 
 The drawn cells are shown in the figures below.
@@ -268,9 +268,6 @@ long_sweeps              PRBS15, the timing-offset penalty curve, Cpd 0.1 to 0.5
 noise_stretch            500 nA at ss_hot, Cpd 0.4 pF, against the 450 nA stretch row
 rgc_pole_budget          RGC input pair at 2.6 to 3.0 GHz on the extracted cell against 4 GHz
                          budgeted, while the rows hold
-output_common_mode       0.661 V at ff_cold against the interface's 0.2 to 0.6 V
-tail_headroom            shaper feedback tails 5 and 8 mV into triode at ss_hot, dark, while the
-                         rows hold
 =======================  ===========================================================================
 
 Further limits apply to every figure in this datasheet:

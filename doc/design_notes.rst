@@ -5,7 +5,7 @@ Skova-Shaper design notes
 1. Operating points
 ===================
 
-The levels below come from `make operating-points` on commit 1a31eba: one
+The levels below come from `make operating-points` on commit ac5ac90: one
 operating-point run of the whole front end on its schematics (dark
 photodiode, Cpd 0.3 pF, the reference law of benches/fixture.sp) at each
 locked corner, outside CI. Margins are V_DS minus the model's saturation
@@ -15,36 +15,33 @@ voltage (vdss) of the named device.
 Node or margin                          tt     ss_hot  ss_cold  ff_cold
 ======================================  =====  ======  =======  =======
 RGC input in (V)                        0.427  0.359   0.336    0.491
-RGC output sig (V)                      0.974  0.877   0.926    1.071
-shaper1 node xp (V)                     0.992  0.901   0.949    1.085
-gain output gp (V)                      1.085  1.005   1.033    1.164
-output common mode (V)                  0.573  0.480   0.452    0.661
-integrator vint (V)                     0.547  0.581   0.666    0.522
+RGC output sig (V)                      0.975  0.878   0.930    1.072
+shaper1 node xp (V)                     0.986  0.895   0.946    1.078
+gain output gp (V)                      1.081  1.002   1.031    1.159
+output common mode (V)                  0.480  0.381   0.373    0.575
+integrator vint (V)                     0.539  0.575   0.624    0.507
 RGC input sink margin (mV)              179    56      140      297
-shaper1 input tail margin (mV)          187    21      128      349
-shaper1 forward tail margin (mV)        202    39      147      361
-shaper1 feedback tail margin (mV)       161    -5      108      324
-shaper2 feedback tail margin (mV)       158    -8      105      321
-gain first tail margin (mV)             190    25      133      350
-buffer sink margin (mV)                 326    178     256      467
-injection device margin (mV)            610    475     567      750
-sense device margin (mV)                357    232     207      468
-shaper1 output capacitor VGS - VT (mV)  746    650     619      842
+shaper1 input tail margin (mV)          237    84      172      386
+shaper1 forward tail margin (mV)        246    97      185      392
+shaper1 feedback tail margin (mV)       205    52      146      355
+shaper2 feedback tail margin (mV)       202    49      143      352
+gain first tail margin (mV)             234    83      171      380
+buffer sink margin (mV)                 284    143     218      420
+injection device margin (mV)            618    480     606      763
+sense device margin (mV)                292    162     186      413
+shaper1 output capacitor VGS - VT (mV)  740    644     616      835
 ======================================  =====  ======  =======  =======
 
-Every sink in the signal path is saturated at tt, ss_cold and ff_cold with
-at least 105 mV. At ss_hot the feedback tails of both shapers sit 5 and
-8 mV into triode and shaper1's input tail has 21 mV. Since the reference
-current no longer follows the rppd sheet, it is not lowered at wcs, so every
-load drop grows there. Every row holds at ss_hot on the extracted core, and
-the item stays open in signoff/pending (tail_headroom). A
-temperature-constant reference current gave those tails 26 to 29 mV at
-ss_hot, but moved the ratio error to 0.079 at ss 1.26 V -40 C bcs and
-0.073 at ff 1.14 V 85 C wcs (pulse bench on the drawn core, outside CI), so
-the half-PTAT slope was kept. The output common
-mode reaches 0.661 V at ff_cold, above the 0.6 V of the interface (pending
-row output_common_mode). Every shaping capacitor is an nmos device at least
-0.6 V above threshold, so all of them stay in strong inversion.
+Every sink in the signal path is saturated at every corner. The tails of the
+shaping chain and the buffer sinks sit on the low-overdrive line from
+iref_p (section 3.9). The smallest margin, 49 mV, belongs to shaper2's
+feedback tail at ss_hot, where the loads drop the most because the reference
+current does not follow the rppd sheet. The RGC input sink stays on the vbn
+line with 56 mV there. The output common mode lies between 0.373 V (ss_cold)
+and 0.575 V (ff_cold), inside the 0.2 to 0.6 V of the interface. The
+operating-point bench of signoff/records.toml at the six crossings gives
+0.400 V (sf_cold) to 0.593 V (ff 1.26 V 85 C bcs). Every shaping capacitor is an nmos device at least 0.6 V above
+threshold, so all of them stay in strong inversion.
 
 2. Design failures and their fixes
 ==================================
@@ -549,6 +546,118 @@ g1s coupling alone lowers ratio_spread by 0.002 at tt but raises ratio_error
 by 0.004, so shielding those columns is not worth a layout change for the
 rows. The coupling between the halves of shaper1 is part of its extracted
 f0 of 1.259 GHz, inside its 1.10 to 1.34 GHz row.
+
+3.9 Attempts on the output common mode and tail headroom
+---------------------------------------------------------
+
+Two levels were open after the crossings closed. The output common mode
+reached 0.661 V at ff_cold against the interface's 0.6 V, and at ss_hot the
+feedback tails of shaper1 and shaper2 sat 5 and 8 mV into triode, with
+21 mV on shaper1's input tail and 25 mV on the gain stage's first tail. Each
+attempt was judged on the extracted core by single `signoff sim` runs of
+signoff/frontend.toml at tt, ss_hot, ss_cold and ff_cold: pulse, ac at Cpd
+0.2 and 0.4 pF, eye and noise at Cpd 0.4 pF, offset without mismatch,
+loop, rgc, pdref, power and model. The pulse bench of
+signoff/crossings.toml ran at ff 1.14 V 85 C wcs and ss 1.26 V -40 C bcs,
+and the levels came from `make operating-points`. Three attempts were made
+on the tails and one on the common mode.
+
+Attempt 1 on the tails, temperature-constant reference
+  A reference current constant with temperature is 9 % lower at 85 C and gave
+  the tails 26 to 29 mV at ss_hot. It moved the ratio error to 0.079 at ss
+  1.26 V -40 C bcs and 0.073 at ff 1.14 V 85 C wcs (pulse bench on the drawn
+  core), so the half-PTAT law was kept.
+
+Attempt 2 on the tails, low-overdrive line
+  Every tail was a set of w 4u, l 1u fingers at 50 uA. At ss_hot the low
+  mobility raises the model's saturation voltage of such a finger to
+  0.30 V, against 0.20 V at ss_cold, while the loads above the tails drop the
+  most there. The load drops are fixed by the shaping poles and the stage
+  gains, so the headroom had to come from the tails. The diode on iref_p and
+  its mirror to the pmos line became w 8u, l 1u, which makes iref_p a second
+  nmos line at half the current density. Every tail of shaper1, shaper2 and
+  the gain stage moved to it as the same number of w 8u fingers. The RGC
+  sinks stay on vbn, because a lower overdrive would raise their noise at
+  the input. shaper1's tail rows were redrawn with 8 um fingers (cell
+  23.3 by 84.6 um), and `signoff run signoff/core.toml` passed with the
+  pair at 1.23 to 1.29 GHz. The saturation voltage at ss_hot fell to
+  0.24 V and the four tails gained 57 to 62 mV. Every row held except
+  model_agreement at ff_cold, 0.036 against 0.03 (0.013 before). The tail
+  currents at ff_cold rose by about 3.5 %, because the new diode sits at a
+  lower V_GS than the tails' drains, and the transistor peak rose from 48.8
+  to 53.9 mV. The model followed it in every block but the buffer. The model
+  bench fits the buffer from 10 MHz to 15 GHz as the ratio of the chain's
+  outputs to the gain stage's outputs. Between 10 and 15 GHz the gain
+  stage's outputs lie 120 to 150 dB below mid-band, and that ratio changed
+  with the new tails although the buffer did not (0.623 before and 0.607
+  after at 10 GHz, Cpd 0.3 pF, the same with the KLU solver). The fitted
+  buffer gain fell from 0.858 to 0.833 and took the model's peak 3.6 %
+  below the transistors'. The attempt met its item but was not kept alone.
+
+Attempt 1 on the common mode, with attempt 3 on the tails
+  The output common mode is the gain stage's output level less the
+  followers' V_GS. At 0.9 uA per square the followers ran below their
+  zero-temperature-coefficient point, so V_GS fell with temperature (0.50 V
+  at ff_cold, 0.44 V at ff 1.26 V 85 C bcs, where the outputs sat at
+  0.697 V), and the supply adds 0.12 V between the fast and slow corners.
+  The followers became w 32u (2.8 uA per square), which raises V_GS by 80 mV
+  at -40 C and 100 mV at 85 C. The buffer sinks moved to the low-overdrive
+  line of attempt 2 (w 8u fingers) to keep their headroom at the lower
+  level. The lower outputs pull the pmos sense pair of the offset loop down
+  with them and raise its tail current, so the rhigh legs under the mirror
+  and the reference diode were shortened from 32 to 20 um. The integrator
+  level, which the lower outputs alone raised by about 75 mV, ends 8 to
+  42 mV below its former level. The gain stage's output capacitors grew from 11.5 to
+  12 um to make up for the smaller follower gates. The model's buffer fit
+  gave 0.852 again at ff_cold, and every row held. This circuit is kept
+  (commit ac5ac90).
+
+The worst figures over tt, ss_hot, ss_cold and ff_cold are listed in the
+following table. The first column is the run of the README (commit d1394a9),
+except the model, run at tt and ff_cold only, and the 30-sample offsets,
+which were run on commit 44e4463. The offsets with mismatch were run at
+ss_hot and ss_cold only.
+
+=====================================  =================  =================  =================
+Row, worst                             Before             Attempt 2          Kept
+=====================================  =================  =================  =================
+transimpedance (dBOhm)                 65.0 ff_cold       65.8 ff_cold       65.7 ff_cold
+ratio_error                            0.046 ff_cold      0.052 ff_cold      0.055 ff_cold
+ratio_error at the two crossings       0.062              0.066              0.068
+ratio_spread                           0.020              0.020              0.020
+isi (%)                                4.76 ss_cold       4.75 ss_cold       4.91 ss_cold
+noise, Cpd 0.4 pF (nA)                 500 ss_hot         498 ss_hot         501 ss_hot
+eye, Cpd 0.4 pF (%)                    95.8 ss_cold       95.8 ss_cold       95.7 ss_cold
+bit errors at 0 V                      0                  0                  0
+power (mW)                             6.89               7.02               7.03
+loop_stability (deg)                   69.8 ss_cold       69.0 ss_cold       69.7 ss_cold
+loop_corner (kHz)                      311 ss_cold        321 ss_cold        341 ss_cold
+input_stability (deg)                  76.5 ss_cold       76.3 ss_cold       76.3 ss_cold
+pdref_rejection (uA)                   8.87 ss_cold       8.85 ss_cold       8.85 ss_cold
+model_agreement                        0.014 tt           0.036 ff_cold      0.021 ss_cold
+shaper1_pair (GHz)                     1.32 to 1.33       1.28 to 1.35       1.28 to 1.35
+shaper2_pair (GHz)                     1.41 to 1.42       1.37 to 1.44       1.37 to 1.44
+offset, 30 samples (mV)                6.87 ss_hot        not run            -8.09 ss_hot
+offset_data_mean, 30 samples (mV)      7.39 ss_hot        not run            8.18 ss_hot
+=====================================  =================  =================  =================
+
+The pulse bench of signoff/crossings.toml at the other four crossings gave
+ratio errors of 0.063 (ff 1.26 V 85 C bcs), 0.043 (tt 1.14 V 85 C), 0.035
+(sf_cold) and 0.028 (fs_cold) on the kept circuit, and the ac bench gave
+63.9 dBOhm at ff 1.26 V 85 C bcs (63.2 before). The ratio error rose by up
+to 0.009 at the fast corners, where the pulse is already short. Attempt 2
+gave 0.005 of it with the higher tail current, and the rest came with the
+buffer's pole, which fell from 15.8 to 9.0 GHz (ac bench stage fit, tt). The
+pole fit still holds 15.8 GHz.
+
+The mismatch spread of the output offset grew from 2.1 to 2.6 mV at ss_hot.
+With the followers back at w 96u and the rest unchanged it was 2.3 mV, and
+with the mirror legs back at 32 um it stayed at 2.6 mV, so about half of
+the growth comes from the smaller followers. The 30-sample offset at
+ss_cold was -7.83 to 7.12 mV, and 7.54 mV at the data mean.
+`make sweep-photocurrent` on the kept circuit holds the loop at 50 uA with
+the sense device 60 mV above saturation at ss_cold (89 mV before), I_M6 at
+8.3 uA (11.5 uA) and an offset of 2.61 mV (2.09 mV).
 
 4. Schematic conventions
 ========================
