@@ -16,18 +16,18 @@
 XMA1   xn   inp  sa1  vss sg13_lv_nmos w=48u l=0.15u ng=8
 XMA2   xp   inn  sa2  vss sg13_lv_nmos w=48u l=0.15u ng=8
 XRA    sa1  sa2  vss  rppd w=4u l=2u b=0
-XMAt1  sa1  vbn  vss  vss sg13_lv_nmos w=40u l=1u    ng=10
-XMAt2  sa2  vbn  vss  vss sg13_lv_nmos w=40u l=1u    ng=10
+XMAt1  sa1  vbn  vss  vss sg13_lv_nmos w=80u l=1u    ng=10
+XMAt2  sa2  vbn  vss  vss sg13_lv_nmos w=80u l=1u    ng=10
 
 * forward pair, 0.5 mA a side
 XMB1   outn   xp   sb   vss sg13_lv_nmos w=48u l=0.15u ng=8
 XMB2   outp   xn   sb   vss sg13_lv_nmos w=48u l=0.15u ng=8
-XMBt   sb   vbn  vss  vss sg13_lv_nmos w=80u l=1u    ng=20
+XMBt   sb   vbn  vss  vss sg13_lv_nmos w=160u l=1u   ng=20
 
 * feedback pair, 150 uA a side, sets L0 and so Q
 XMF1   xp   outp   sf   vss sg13_lv_nmos w=11.2u l=0.15u ng=4
 XMF2   xn   outn   sf   vss sg13_lv_nmos w=11.2u l=0.15u ng=4
-XMFt   sf   vbn  vss  vss sg13_lv_nmos w=24u l=1u    ng=6
+XMFt   sf   vbn  vss  vss sg13_lv_nmos w=48u l=1u    ng=6
 
 * loads
 XR1p   vdd  xp   vss  rppd w=4u l=4.8u b=0

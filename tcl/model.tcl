@@ -24,7 +24,7 @@ namespace eval model {
         shaper1 {rgc     1 2 1e7 8e9}
         shaper2 {shaper1 1 2 1e7 8e9}
         gain    {shaper2 0 3 1e7 8e9}
-        buffer  {gain    1 1 1e7 1.5e10}
+        buffer  {gain    1 1 1e7 8e9}
     }
 
     # Sanathanan-Koerner passes of the rational fit
