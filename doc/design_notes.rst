@@ -5,7 +5,7 @@ Skova-Shaper design notes
 1. Operating points
 ===================
 
-The levels below come from `make operating-points` on commit ac5ac90: one
+The levels below come from `make operating-points` on commit d6ad26f: one
 operating-point run of the whole front end on its schematics (dark
 photodiode, Cpd 0.3 pF, the reference law of benches/fixture.sp) at each
 locked corner, outside CI. Margins are V_DS minus the model's saturation
@@ -15,33 +15,36 @@ voltage (vdss) of the named device.
 Node or margin                          tt     ss_hot  ss_cold  ff_cold
 ======================================  =====  ======  =======  =======
 RGC input in (V)                        0.427  0.359   0.336    0.491
-RGC output sig (V)                      0.975  0.878   0.930    1.072
+RGC output sig (V)                      0.978  0.881   0.933    1.074
 shaper1 node xp (V)                     0.986  0.895   0.946    1.078
 gain output gp (V)                      1.081  1.002   1.031    1.159
 output common mode (V)                  0.480  0.381   0.373    0.575
 integrator vint (V)                     0.539  0.575   0.624    0.507
-RGC input sink margin (mV)              179    56      140      297
-shaper1 input tail margin (mV)          237    84      172      386
-shaper1 forward tail margin (mV)        246    97      185      392
+RGC input sink margin (mV)              179    57      141      297
+shaper1 input tail margin (mV)          239    86      174      389
+shaper1 forward tail margin (mV)        246    96      185      391
 shaper1 feedback tail margin (mV)       205    52      146      355
-shaper2 feedback tail margin (mV)       202    49      143      352
-gain first tail margin (mV)             234    83      171      380
+shaper2 feedback tail margin (mV)       201    48      143      352
+gain first tail margin (mV)             233    82      170      380
 buffer sink margin (mV)                 284    143     218      420
-injection device margin (mV)            618    480     606      763
+injection device margin (mV)            640    505     623      781
 sense device margin (mV)                292    162     186      413
 shaper1 output capacitor VGS - VT (mV)  740    644     616      835
 ======================================  =====  ======  =======  =======
 
 Every sink in the signal path is saturated at every corner. The tails of the
 shaping chain and the buffer sinks sit on the low-overdrive line from
-iref_p (section 3.11). The smallest margin, 49 mV, belongs to shaper2's
+iref_p (section 3.11). The smallest margin, 48 mV, belongs to shaper2's
 feedback tail at ss_hot, where the loads drop the most because the reference
 current does not follow the rppd sheet. The RGC input sink stays on the vbn
-line with 56 mV there. The output common mode lies between 0.373 V (ss_cold)
+line with 57 mV there. The output common mode lies between 0.373 V (ss_cold)
 and 0.575 V (ff_cold), inside the 0.2 to 0.6 V of the interface. The
-operating-point bench of signoff/records.toml at the six crossings gives
-0.400 V (sf_cold) to 0.593 V (ff 1.26 V 85 C bcs). Every shaping capacitor is an nmos device at least 0.6 V above
-threshold, so all of them stay in strong inversion.
+operating-point bench of signoff/records.toml at the six crossings gave
+0.400 V (sf_cold) to 0.593 V (ff 1.26 V 85 C bcs) on commit ac5ac90, before
+the merge with the quieter shapers, which left the gain stage's and the
+buffer's levels unchanged (0.480 V at tt on both). Every shaping capacitor
+is an nmos device at least 0.6 V above threshold, so all of them stay in
+strong inversion.
 
 2. Design failures and their fixes
 ==================================
@@ -211,6 +214,13 @@ Linear model against a limiting gain stage
   transfer overstates the compression at ss_hot, where the tail node holds
   during a pulse but not at DC, so the model's peak sits 2 % low there.
 
+Buffer fit reaching into the noise floor
+  The buffer's fit band ran to 15 GHz, where the gain stage's output lies
+  120 to 150 dB below mid-band, and one circuit variant read
+  model_agreement 0.036 at ff_cold with the buffer unchanged (model bench,
+  outside CI). The buffer is now fitted to 8 GHz, as the other blocks are,
+  which moves the cursor error by less than 0.0003 at every corner.
+
 Offset at the data mean judged at tt only
   The row offset_data_mean had samples but no corners key, so signoff ran
   it at the typical corner only, while the offset at the data mean must
@@ -223,24 +233,26 @@ Offset at the data mean judged at tt only
 3.1 Offset loop over DC photocurrent
 ------------------------------------
 
-`make sweep-photocurrent` on commit 1a31eba (schematic, nominal devices) steps
-the DC photocurrent from 0 to 50 uA at tt and ss_cold. The offset and the
-headroom of the loop at tt are listed in the following table.
+`make sweep-photocurrent` on commit d6ad26f (schematic, nominal devices)
+steps the DC photocurrent from 0 to 50 uA at tt and ss_cold. The offset and
+the headroom of the loop at tt are listed in the following table (drain
+currents of the injection pair, VDS - VDsat in mV of the injection pair and
+of the sense device on vint, and the voltage across the two tail resistors).
 
 =========  ===========  ================  =========  =========  ===  ===  ========  =======  =======  =======
 I_pd (uA)  Offset (mV)  vint - vref (mV)  I_M5 (uA)  I_M6 (uA)  M5   M6   M2 sense  si (mV)  sr (mV)  Verdict
 =========  ===========  ================  =========  =========  ===  ===  ========  =======  =======  =======
-0          0.36         -0.4              29.7       29.9       610  610  357       246      246      met
-5          0.58         12.1              32.7       28.0       604  610  344       253      249      met
-10         0.79         24.4              35.7       26.2       598  609  332       260      251      met
-15         1.01         36.7              38.7       24.5       592  609  319       268      254      met
-20         1.23         48.9              41.7       22.7       585  608  307       275      257      met
-25         1.45         61.1              44.8       20.9       579  607  295       283      260      met
-30         1.68         73.3              47.8       19.2       572  606  283       291      263      met
-35         1.92         85.6              50.9       17.5       565  605  270       299      267      met
-40         2.16         98.1              54.0       15.8       558  604  258       307      270      met
-45         2.42         110.7             57.1       14.2       550  602  245       315      274      met
-50         2.69         123.5             60.3       12.6       542  600  232       324      278      met
+0          0.29         -0.4              26.0       26.1       640  639  292       215      215      met
+5          0.58         14.5              29.0       24.4       632  639  277       223      218      met
+10         0.87         29.2              32.1       22.6       624  638  262       231      222      met
+15         1.16         43.7              35.2       21.0       617  637  248       239      225      met
+20         1.45         58.0              38.3       19.3       608  636  233       247      229      met
+25         1.75         72.4              41.4       17.7       600  635  219       255      233      met
+30         2.07         86.7              44.5       16.0       592  633  204       264      237      met
+35         2.39         101.1             47.7       14.5       583  631  190       273      241      met
+40         2.72         115.7             50.9       12.9       574  629  175       282      245      met
+45         3.08         130.4             54.1       11.4       565  626  160       291      250      met
+50         3.45         145.4             57.4       9.9        555  623  145       301      255      met
 =========  ===========  ================  =========  =========  ===  ===  ========  =======  =======  =======
 
 The same sweep at ss_cold is listed in the following table.
@@ -248,26 +260,29 @@ The same sweep at ss_cold is listed in the following table.
 =========  ===========  ================  =========  =========  ===  ===  ========  =======  =======  =======
 I_pd (uA)  Offset (mV)  vint - vref (mV)  I_M5 (uA)  I_M6 (uA)  M5   M6   M2 sense  si (mV)  sr (mV)  Verdict
 =========  ===========  ================  =========  =========  ===  ===  ========  =======  =======  =======
-0          0.12         -0.1              29.5       29.5       567  567  207       266      266      met
-5          0.29         11.6              32.5       27.7       561  568  195       273      268      met
-10         0.46         23.3              35.4       25.8       555  568  184       280      270      met
-15         0.63         34.8              38.4       23.9       549  568  172       288      273      met
-20         0.81         46.3              41.4       22.1       543  568  160       296      275      met
-25         1.00         57.9              44.4       20.2       536  568  149       303      278      met
-30         1.19         69.5              47.4       18.4       530  567  137       311      281      met
-35         1.40         81.2              50.4       16.6       523  566  125       319      284      met
-40         1.61         93.0              53.4       14.9       515  566  113       328      287      met
-45         1.84         105.0             56.5       13.2       508  564  101       336      291      met
-50         2.09         117.3             59.6       11.5       500  563  89        345      295      met
+0          0.08         -0.1              23.6       23.6       623  623  186       212      212      met
+5          0.32         14.2              26.6       21.8       616  623  171       220      215      met
+10         0.56         28.3              29.6       20.0       608  623  157       229      219      met
+15         0.81         42.2              32.7       18.3       600  622  143       237      222      met
+20         1.07         56.1              35.8       16.5       592  621  129       245      225      met
+25         1.35         70.0              38.9       14.8       583  620  115       254      229      met
+30         1.64         84.0              42.0       13.2       575  619  101       263      233      met
+35         1.95         98.1              45.1       11.5       566  617  86        272      237      met
+40         2.31         112.5             48.3       9.9        557  615  72        282      242      met
+45         2.71         127.2             51.5       8.4        547  613  57        292      247      met
+50         3.21         142.4             54.8       6.9        536  609  41        303      253      met
 =========  ===========  ================  =========  =========  ===  ===  ========  =======  =======  =======
 
-With 30 mismatch samples the offset row holds 6.9 to 7.8 mV dark and 7.3 to
-8.3 mV at the data mean over the four corners (run of the README).
+The offset stays within 3.5 mV from 0 to 50 uA, and every injection and
+sense device stays saturated, the sense device by 41 mV at 50 uA and
+ss_cold. With 30 mismatch samples the offset row holds 5.5 to 6.1 mV dark
+and the own row 5.9 to 6.7 mV at the data mean over the four corners (run
+of the README).
 
 3.2 Power-up
 ------------
 
-`make powerup` on commit 1a31eba (drawn core extracted) ramps vdd in 1 us,
+`make powerup` on commit d6ad26f (drawn core extracted) ramps vdd in 1 us,
 lets both references arrive 2 us later in 200 ns and keeps 40 uA of
 photocurrent flowing from the start. Its figures are listed in the following
 table.
@@ -275,14 +290,15 @@ table.
 =======  =============  =======  ================  ================  =================  =============
 Corner   max v(in) (V)  at (us)  max VGS sink (V)  max VGD sink (V)  final output (mV)  settling (us)
 =======  =============  =======  ================  ================  =================  =============
-tt       0.86           3.00     0.514             0.76              2.16               4.9
-ss_cold  0.92           3.03     0.543             0.79              1.61               3.94
+tt       0.86           1.00     0.514             0.82              2.72               4.35
+ss_cold  0.92           3.01     0.543             0.86              2.30               3.19
 =======  =============  =======  ================  ================  =================  =============
 
 The kit's SG13G2 Process Specification (section 2.1, NMOS) gives a gate
 voltage of at most 1.65 V and a drain breakdown of at least 2.0 V for the
 thin-oxide devices, so both corners are within the limits. Without the
-input clamp the input reached 5.5 V at tt in the same record.
+input clamp the input reached 5.5 V at tt in the same record on commit
+1a31eba.
 
 3.3 Reference current tolerance
 -------------------------------
@@ -432,7 +448,7 @@ kit's PSP model by an AC run of the node's devices with and without their
 areas. The matched nodes of rgc_pair are listed in the following table,
 signal arm first.
 
-=============  ===========  ===========  =============  ======
+=============  ===========  ===========  =============  =============
 Nodes          Wiring (fF)  Ground (fF)  Coupling (fF)  Junction (fF)
 =============  ===========  ===========  =============  =============
 in, inr        23.8, 31.0   9.4, 14.0    14.4, 17.0     7.7, 7.7
@@ -546,11 +562,17 @@ g1s coupling alone lowers ratio_spread by 0.002 at tt but raises ratio_error
 by 0.004, so shielding those columns is not worth a layout change for the
 rows. The coupling between the halves of shaper1 is part of its extracted
 f0 of 1.259 GHz, inside its 1.10 to 1.34 GHz row.
+
+These figures belong to commit 9d2d1de. Since then the RGC shaping
+capacitors have been removed and shaper1 is drawn as two slices with wider
+tails (sections 3.10 and 3.11). Both cells pass DRC, LVS and their own rows
+on commit d6ad26f, but their extracted netlists were not read again node by
+node.
 =======
 3.8 Isolated pulse over Cpd and photocurrent
 --------------------------------------------
 
-`make sweep-pulse` on commit 4883dc3 (drawn core extracted) runs the
+`make sweep-pulse` on commit d6ad26f (drawn core extracted) runs the
 isolated RZ pulse of the pulse bench with one photodiode capacitance and one
 peak photocurrent per run, Cpd 0.1 to 0.5 pF at 40 uA and 5 to 200 uA at
 Cpd 0.3 pF. The pulse-point testbench scales the generated 40 uA stimulus
@@ -564,17 +586,17 @@ table.
 ========  =========  =====  =====  ===========  =======  =========  ========  ===  =======
 Cpd (pF)  I_pk (uA)  r-     r+     ratio_error  isi (%)  Peak (mV)  t_s (ns)  Row  Verdict
 ========  =========  =====  =====  ===========  =======  =========  ========  ===  =======
-0.1       40         0.210  0.274  0.040        2.23     61.3       0.912     no   met
-0.2       40         0.214  0.262  0.036        2.56     61.7       0.932     yes  met
-0.3       40         0.223  0.255  0.027        2.95     61.8       0.952     yes  met
-0.4       40         0.234  0.255  0.016        3.41     61.5       0.971     yes  met
-0.5       40         0.246  0.261  0.011        3.92     60.9       0.988     no   met
-0.3       5          0.208  0.251  0.042        2.84     8.0        0.944     no   met
-0.3       10         0.209  0.251  0.041        2.85     15.9       0.945     no   met
-0.3       20         0.212  0.252  0.038        2.87     31.6       0.947     no   met
-0.3       80         0.264  0.267  0.017        3.19     113.4      0.967     no   met
-0.3       120        0.336  0.286  0.086        3.56     149.6      0.991     no   missed
-0.3       200        0.571  0.340  0.321        4.83     179.6      1.063     no   missed
+0.1       40         0.201  0.265  0.049        2.34     65.5       0.901     no   met
+0.2       40         0.205  0.253  0.045        2.64     65.9       0.920     yes  met
+0.3       40         0.214  0.246  0.036        2.99     66.0       0.940     yes  met
+0.4       40         0.225  0.246  0.025        3.43     65.7       0.959     yes  met
+0.5       40         0.237  0.252  0.013        3.91     65.1       0.977     no   met
+0.3       5          0.199  0.241  0.051        2.87     8.5        0.934     no   met
+0.3       10         0.200  0.241  0.050        2.88     17.0       0.934     no   met
+0.3       20         0.203  0.242  0.047        2.91     33.8       0.936     no   met
+0.3       80         0.255  0.262  0.012        3.28     120.7      0.955     no   met
+0.3       120        0.326  0.288  0.076        3.73     158.3      0.977     no   met
+0.3       200        0.561  0.377  0.311        5.20     187.6      1.042     no   missed
 ========  =========  =====  =====  ===========  =======  =========  ========  ===  =======
 
 The same points at ss_cold are listed in the following table.
@@ -582,17 +604,17 @@ The same points at ss_cold are listed in the following table.
 ========  =========  =====  =====  ===========  =======  =========  ========  ===  =======
 Cpd (pF)  I_pk (uA)  r-     r+     ratio_error  isi (%)  Peak (mV)  t_s (ns)  Row  Verdict
 ========  =========  =====  =====  ===========  =======  =========  ========  ===  =======
-0.1       40         0.240  0.277  0.027        3.28     93.7       0.942     no   met
-0.2       40         0.243  0.262  0.012        3.68     94.6       0.962     yes  met
-0.3       40         0.252  0.251  0.002        4.15     94.9       0.982     yes  met
-0.4       40         0.263  0.247  0.013        4.76     94.8       1.001     yes  met
-0.5       40         0.275  0.250  0.025        5.48     94.3       1.019     no   met
-0.3       5          0.218  0.242  0.032        3.84     12.8       0.969     no   met
-0.3       10         0.220  0.242  0.030        3.86     25.6       0.970     no   met
-0.3       20         0.226  0.244  0.024        3.93     50.3       0.973     no   met
-0.3       80         0.359  0.278  0.109        4.97     154.4      1.013     no   missed
-0.3       120        0.545  0.316  0.295        6.22     176.0      1.061     no   missed
-0.3       200        0.846  0.472  0.596        12.28    183.0      1.167     no   missed
+0.1       40         0.232  0.274  0.024        3.40     96.3       0.932     no   met
+0.2       40         0.235  0.258  0.015        3.77     97.2       0.952     yes  met
+0.3       40         0.244  0.247  0.006        4.21     97.5       0.972     yes  met
+0.4       40         0.255  0.244  0.006        4.78     97.4       0.991     yes  met
+0.5       40         0.267  0.247  0.017        5.47     96.8       1.009     no   met
+0.3       5          0.211  0.235  0.039        3.86     13.2       0.960     no   met
+0.3       10         0.213  0.236  0.037        3.88     26.3       0.961     no   met
+0.3       20         0.219  0.238  0.031        3.95     51.8       0.964     no   met
+0.3       80         0.345  0.287  0.095        5.18     157.9      0.999     no   missed
+0.3       120        0.523  0.356  0.273        6.75     179.0      1.040     no   missed
+0.3       200        0.803  0.648  0.553        11.36    185.4      1.114     no   missed
 ========  =========  =====  =====  ===========  =======  =========  ========  ===  =======
 
 The same points at ss_hot are listed in the following table.
@@ -600,29 +622,31 @@ The same points at ss_hot are listed in the following table.
 ========  =========  =====  =====  ===========  =======  =========  ========  ===  =======
 Cpd (pF)  I_pk (uA)  r-     r+     ratio_error  isi (%)  Peak (mV)  t_s (ns)  Row  Verdict
 ========  =========  =====  =====  ===========  =======  =========  ========  ===  =======
-0.1       40         0.224  0.284  0.034        2.31     79.2       0.931     no   met
-0.2       40         0.228  0.272  0.022        2.72     79.9       0.951     yes  met
-0.3       40         0.237  0.265  0.015        3.19     80.0       0.971     yes  met
-0.4       40         0.248  0.265  0.015        3.74     79.6       0.991     yes  met
-0.5       40         0.261  0.271  0.021        4.34     78.9       1.009     no   met
-0.3       5          0.220  0.261  0.030        3.05     10.3       0.964     no   met
-0.3       10         0.221  0.261  0.029        3.06     20.6       0.965     no   met
-0.3       20         0.224  0.261  0.026        3.09     41.0       0.966     no   met
-0.3       80         0.285  0.278  0.035        3.50     145.2      0.988     no   met
-0.3       120        0.372  0.300  0.122        4.00     187.7      1.015     no   missed
-0.3       200        0.640  0.362  0.390        5.84     216.9      1.092     no   missed
+0.1       40         0.214  0.276  0.036        2.35     82.7       0.920     no   met
+0.2       40         0.218  0.263  0.032        2.71     83.3       0.940     yes  met
+0.3       40         0.227  0.256  0.023        3.15     83.4       0.960     yes  met
+0.4       40         0.239  0.256  0.011        3.67     83.1       0.979     yes  met
+0.5       40         0.251  0.263  0.013        4.24     82.3       0.997     no   met
+0.3       5          0.211  0.251  0.039        3.00     10.8       0.953     no   met
+0.3       10         0.212  0.251  0.038        3.01     21.6       0.954     no   met
+0.3       20         0.215  0.252  0.035        3.04     42.8       0.955     no   met
+0.3       80         0.275  0.274  0.025        3.51     151.0      0.976     no   met
+0.3       120        0.360  0.304  0.110        4.10     194.2      1.000     no   missed
+0.3       200        0.623  0.411  0.373        6.11     222.1      1.068     no   missed
 ========  =========  =====  =====  ===========  =======  =========  ========  ===  =======
 
-At 40 uA the ratio spread over Cpd 0.2 to 0.4 pF is 0.020 at all three
-corners (limit 0.03), and 0.035 to 0.037 over Cpd 0.1 to 0.5 pF. Every point
-of the locked rows is met, and the tt points at 40 uA equal those of the CI
-pulse bench. Between 5 and 40 uA the ratio error stays at or below 0.042, so
-the pulse keeps its shape at low light. Above 40 uA the chain compresses. At
-tt the 80 uA peak is 113.4 mV, 92 % of twice the 40 uA peak, and r- rises
-from 0.223 to 0.264. The ratio error limit of 0.08 is missed at 120 and
-200 uA at tt and ss_hot, and from 80 uA at ss_cold (0.109, peak at 81 % of
-the linear value). At ss_cold and 200 uA the ISI also exceeds its limit
-(12.28 %). No run failed.
+At 40 uA the ratio spread over Cpd 0.2 to 0.4 pF is 0.020 to 0.021 at the
+three corners (limit 0.03), and 0.035 to 0.037 over Cpd 0.1 to 0.5 pF. Every
+point of the locked rows is met. Between 5 and 40 uA the ratio error stays at
+or below 0.051, so the pulse keeps its shape at low light. Above 40 uA the
+gain stage limits. At tt the 80 uA peak is 120.7 mV, 91 % of twice the
+40 uA peak. The ratio error limit of 0.08 is missed at 200 uA at tt, at 120
+and 200 uA at ss_hot, and from 80 uA at ss_cold (0.095, peak at 81 % of the
+linear value). At ss_cold and 200 uA the ISI also exceeds its limit
+(11.36 %). No run failed. An earlier run on commit 4883dc3, before the
+quieter shapers and the low-overdrive tails, gave the same picture (ratio
+spread 0.020 at 40 uA, misses from 120 uA at tt and ss_hot and from 80 uA at
+ss_cold).
 
 3.9 Process and mismatch Monte Carlo
 ------------------------------------
@@ -952,6 +976,42 @@ and ss_cold (4.9 us before).
 `make sweep-photocurrent` on the kept circuit holds the loop at 50 uA with
 the sense device 60 mV above saturation at ss_cold (89 mV before), I_M6 at
 8.3 uA (11.5 uA) and an offset of 2.61 mV (2.09 mV).
+
+3.12 PRBS15 and timing penalty on the model
+-------------------------------------------
+
+`make model-long` on commit d6ad26f runs the model bench's block
+simulations (drawn core extracted) at each locked corner, fits the model to
+them, and runs the model on one PRBS15 period of RZ bits at 40 uA after
+6000 bits that let the offset loop settle (4 ps steps, every fifth written).
+The zero-mean photocurrent stands in for the loop's removal of the mean. The
+eye is scanned from -0.5 to +0.5 UI about the main cursor in steps of
+0.025 UI, over the model's h(t_s) from an isolated pulse of the same run.
+The figures are listed in the following table.
+
+=======  ========  ===========  ============  ========  ============  =========  =======  ==========  =====================  ==========  =======
+Corner   Cpd (pF)  h(t_s) (mV)  Eye at 0 (%)  Best (%)  Best at (UI)  70 % from  70 % to  Width (UI)  No errors at 0 V (UI)  Errors 0 V  Verdict
+=======  ========  ===========  ============  ========  ============  =========  =======  ==========  =====================  ==========  =======
+tt       0.2       65.6         95.1          95.1      +0.000        -0.200     +0.225   0.425       -0.375 to +0.400       0           met
+tt       0.3       65.7         94.8          94.8      +0.000        -0.225     +0.225   0.450       -0.375 to +0.400       0           met
+tt       0.4       65.4         94.3          94.3      +0.000        -0.225     +0.225   0.450       -0.400 to +0.400       0           met
+ss_hot   0.2       82.8         95.4          95.4      +0.000        -0.200     +0.225   0.425       -0.375 to +0.400       0           met
+ss_hot   0.3       82.9         95.0          95.0      +0.000        -0.225     +0.225   0.450       -0.400 to +0.400       0           met
+ss_hot   0.4       82.6         94.4          94.4      +0.000        -0.225     +0.225   0.450       -0.400 to +0.400       0           met
+ss_cold  0.2       96.2         95.8          95.8      +0.000        -0.225     +0.225   0.450       -0.375 to +0.400       0           met
+ss_cold  0.3       96.7         95.5          95.5      +0.000        -0.225     +0.225   0.450       -0.400 to +0.400       0           met
+ss_cold  0.4       96.6         94.9          94.9      +0.000        -0.225     +0.225   0.450       -0.400 to +0.400       0           met
+ff_cold  0.2       53.6         94.7          94.7      +0.000        -0.200     +0.225   0.425       -0.375 to +0.400       0           met
+ff_cold  0.3       53.6         94.4          94.4      +0.000        -0.200     +0.200   0.400       -0.375 to +0.400       0           met
+ff_cold  0.4       53.5         93.9          93.9      +0.000        -0.200     +0.200   0.400       -0.375 to +0.400       0           met
+=======  ========  ===========  ============  ========  ============  =========  =======  ==========  =====================  ==========  =======
+
+Every corner keeps the eye at 70 % or more over 0.40 to 0.45 UI, and a
+slicer at 0 V decides every one of the 32767 bits right over 0.75 to
+0.80 UI. The curve is flat at its top, so the eye loses about 1 % at
++-0.05 UI. The figures are the model's, whose cursors lie within 0.021 of
+the transistors' (model_agreement). The transistors' eye in the sign-off run
+reads 95.8 to 97.5 % on the shorter PRBS7 pattern.
 
 4. Schematic conventions
 ========================

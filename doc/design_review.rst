@@ -328,8 +328,11 @@ following table.
 6. Status
 =========
 
-Figures above come from the sign-off run named in the README and from the
-records named in the design notes. Every locked row that has a bench is met
-on the extracted core at the four corners, and the crossing configuration
-holds the ratio, ISI, transimpedance, stability, eye and function rows at
-six crossings. The model and its agreement row remain open.
+Figures above come from the sign-off runs on commit d6ad26f named in the
+README and from the records named in the design notes. Every locked row is
+met on the extracted core at the four corners, model_agreement included,
+and `signoff run` gives SIGNOFF PASS for signoff/frontend.toml,
+signoff/core.toml and signoff/crossings.toml, with the three planted faults
+caught. The plan's 4 GHz budget for the RGC input pair is not met (about
+2.5 GHz at Cpd 0.4 pF); three attempts are recorded in the design notes,
+and the item stays in signoff/pending. It binds no locked row.

@@ -74,68 +74,75 @@ so that a disturbance there reaches both arms alike.
 ## 3. Results
 
 The following table gives every locked row as measured by
-`signoff run signoff/frontend.toml` at tt, ss_hot, ss_cold and ff_cold, as
-`.ci/run` (`make test`) runs it on a clean clone of this commit; the same
-figures came from the run on commit d1394a9, whose circuits are unchanged.
-rgc_pair and shaper1 are simulated as extracted layout (Magic, C only) inside
-the chain, the other blocks as schematics, which signoff labels "on the
-schematic". The verdict is SIGNOFF OPEN: the model's agreement row stands in
-signoff/pending, and nothing is signed off yet. The
-[datasheet](doc/datasheet.rst) gives every row with its minimum, typical and
-maximum over the corners, and the typical curves.
+`signoff run signoff/frontend.toml` at tt, ss_hot, ss_cold and ff_cold on
+commit d6ad26f, whose circuits are those of this commit; `.ci/run`
+(`make test`) repeats that run on a clean clone. rgc_pair and shaper1 are
+simulated as extracted layout (Magic, C only) inside the chain, the other
+blocks as schematics, which signoff labels "on the schematic". The
+model_agreement row compares the real-number model with that same chain.
+The verdict is SIGNOFF PASS. The [datasheet](doc/datasheet.rst) gives every
+row with its minimum, typical and maximum over the corners, the typical
+curves, the model and the timing penalty curve.
 
 | Row | Limit | Worst | Where | Range over the runs | Status |
 |---|---|---|---|---|---|
-| transimpedance | ≥ 62 dBΩ | 65.0 dBΩ | ff_cold, Cpd 0.4 pF | 65.0 to 71.3 dBΩ | met |
-| ratio_spread | ≤ 0.03 | 0.020 | ss_hot | 0.019 to 0.020 | met |
-| ratio_error | ≤ 0.08 | 0.046 | ff_cold | 0.013 to 0.046 | met |
-| isi | ≤ 8 % | 4.76 % | ss_cold | 3.21 to 4.76 % | met |
-| noise | ≤ 700 nA | 500 nA | ss_hot, Cpd 0.4 pF | 419 to 500 nA | met |
-| noise_stretch | ≤ 450 nA | 500 nA | ss_hot, Cpd 0.4 pF | 419 to 500 nA | missed (stretch) |
-| offset | ±10 mV, mean ± 3σ | 6.87 mV | ss_hot, 30 samples | −5.84 to 6.87 mV | met |
-| eye | ≥ 70 % | 95.8 % | ss_cold, Cpd 0.4 pF | 95.8 to 97.7 % | met |
-| power | ≤ 11 mW | 6.89 mW | tt | | met |
+| transimpedance | ≥ 62 dBΩ | 65.7 dBΩ | ff_cold | 65.7 to 71.4 dBΩ | met |
+| ratio_spread | ≤ 0.03 | 0.021 | ss_hot | 0.019 to 0.021 | met |
+| ratio_error | ≤ 0.08 | 0.055 | ff_cold | 0.015 to 0.055 | met |
+| isi | ≤ 8 % | 4.78 % | ss_cold | 3.32 to 4.78 % | met |
+| noise | ≤ 700 nA | 443 nA | ss_hot, Cpd 0.4 pF | 370 to 443 nA | met |
+| noise_stretch | ≤ 450 nA | 443 nA | ss_hot, Cpd 0.4 pF | 370 to 443 nA | met (stretch) |
+| offset | ±10 mV, mean ± 3σ | −6.09 mV | ss_hot, 30 samples | −6.09 to 5.92 mV | met |
+| eye | ≥ 70 % | 95.8 % | ss_cold, Cpd 0.4 pF | 95.8 to 97.5 % | met |
+| power | ≤ 11 mW | 9.80 mW | tt | | met |
 | function_typical | 0 errors at 0 V | 0 | tt | | met |
 | function | 0 errors at 0 V | 0 | every corner | | met |
-| loop_stability | ≥ 60° | 69.8° | ss_cold | 69.8 to 82.3° | met |
-| loop_corner | ≤ 1000 kHz | 311 kHz | ss_cold | 191 to 311 kHz | met |
-| input_stability | ≥ 45° | 76.5° | ss_cold, Cpd 0.2 pF | 76.5 to 83.2° | met |
-| model_agreement | ≤ 0.03 | not measured | | | open, no model yet |
+| loop_stability | ≥ 60° | 72.5° | ss_cold | 72.5 to 82.9° | met |
+| loop_corner | ≤ 1000 kHz | 305 kHz | ss_cold | 197 to 305 kHz | met |
+| input_stability | ≥ 45° | 74.6° | ss_cold, Cpd 0.2 pF | 74.6 to 81.4° | met |
+| model_agreement | ≤ 0.03 | 0.021 | ss_cold | 0.012 to 0.021 | met |
 
 The project adds rows of its own, all met in the same run. The following
 table lists them.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| offset_data_mean, offset at the RZ PRBS7 mean photocurrent | ±10 mV, mean ± 3σ | 7.07 mV | tt, 30 samples a corner |
-| pdref_rejection, input current for 10 mV on the cathode net, 10 MHz to 1 GHz | ≤ 10 uA | 8.87 uA | ss_cold, Cpd 0.2 pF |
+| offset_data_mean, offset at the RZ PRBS7 mean photocurrent | ±10 mV, mean ± 3σ | 6.72 mV | ss_hot, 30 samples a corner |
+| pdref_rejection, input current for 10 mV on the cathode net, 10 MHz to 1 GHz | ≤ 10 uA | 8.75 uA | ss_cold, Cpd 0.2 pF |
 | fit_ratio_error, pole fit over the corner factors | ≤ 0.08 | 0.060 | |
-| pulse_drift, integrator drift over the pulse window | ≤ 1 mV | 0.059 mV | ss_hot |
-| eye_drift, integrator drift over the eye window | ≤ 1 mV | 0.157 mV | ss_cold, Cpd 0.2 pF |
+| pulse_drift, integrator drift over the pulse window | ≤ 1 mV | 0.028 mV | ss_cold |
+| eye_drift, integrator drift over the eye window | ≤ 1 mV | 0.137 mV | ss_cold, Cpd 0.2 pF |
+| shaper1_pair, shaper1 pair frequency in the model | 1.19 to 1.45 GHz | 1.285 to 1.356 GHz | ss_cold, ff_cold |
+| shaper2_pair, shaper2 pair frequency in the model | 1.27 to 1.55 GHz | 1.369 to 1.432 GHz | ss_cold, ff_cold |
+
+The same run planted a shaping capacitor ten times too large in shaper2
+(tests/faults/shaping_capacitor.patch). The pulse rows caught it at every
+corner (ratio_error 0.44 to 0.45) and so did the model, whose shaper2 pair
+fell to 0.48 to 0.50 GHz.
 
 `signoff run signoff/core.toml` judges the drawn cells alone. It gave
 SIGNOFF PASS: zero DRC errors and an LVS match for both cells, the booster
-loop's phase margin of the extracted rgc_pair 76.5° or more (at least 45°),
-shaper1's pole pair at 1.22 to 1.27 GHz (1.10 to 1.34 GHz), and both planted
+loop's phase margin of the extracted rgc_pair 74.6° or more (at least 45°),
+shaper1's pole pair at 1.23 to 1.29 GHz (1.10 to 1.34 GHz), and both planted
 faults caught (a load resistor strapped to the wrong output, caught by LVS,
 and the booster coupled to the RGC output instead of its input, caught by
-the phase margin, −15.5°).
+the phase margin, −16.4°).
 
 `signoff run signoff/crossings.toml` holds the ratio, ISI, transimpedance,
 stability, eye and function rows at six crossings of the specification's
-ranges, on the extracted core. It gave SIGNOFF PASS with the following
-figures (record `make crossings`).
+ranges, on the extracted core. It gave SIGNOFF PASS on commit d6ad26f with
+the following figures (record `make crossings`).
 
 ```
 ===========  ===========  ============  =======  ===============  =======  =============  =======  ============  ========  ===========  ===========
 Corner       ratio_error  ratio_spread  isi (%)  Zt 0.2p (dBOhm)  Zt 0.4p  PM 0.2p (deg)  PM 0.4p  Eye 0.2p (%)  Eye 0.4p  Errors 0.2p  Errors 0.4p
 ===========  ===========  ============  =======  ===============  =======  =============  =======  ============  ========  ===========  ===========
-ff_hot_wcs   0.046        0.019         3.44     69.3             69.3     83.0           84.1     97.7          96.8      0            0
-ss_cold_bcs  0.062        0.020         3.19     65.3             65.3     80.1           81.8     97.7          97.0      0            0
-ff_hot_bcs   0.054        0.020         2.47     63.2             63.2     85.8           87.9     98.3          97.6      0            0
-sf_cold      0.028        0.021         3.96     67.9             67.9     79.4           80.6     97.2          96.3      0            0
-fs_cold      0.022        0.021         4.00     67.8             67.8     80.8           82.0     97.2          96.3      0            0
-tt_hot       0.036        0.022         3.04     66.0             66.0     85.6           87.1     98.0          97.1      0            0
+ff_hot_wcs   0.034        0.019         3.49     69.8             69.8     80.9           82.1     97.6          96.7      0            0
+ss_cold_bcs  0.069        0.020         3.18     65.7             65.7     78.2           80.1     97.7          97.0      0            0
+ff_hot_bcs   0.063        0.020         2.51     63.9             63.9     83.8           86.1     98.2          97.6      0            0
+sf_cold      0.036        0.021         3.97     68.2             68.2     77.5           78.8     97.2          96.3      0            0
+fs_cold      0.029        0.021         4.07     68.3             68.3     78.7           80.1     97.1          96.2      0            0
+tt_hot       0.044        0.022         3.01     66.5             66.5     83.6           85.3     97.9          97.1      0            0
 ===========  ===========  ============  =======  ===============  =======  =============  =======  ============  ========  ===========  ===========
 ```
 
@@ -143,33 +150,45 @@ The eye at the typical corner is shown in the figure below.
 
 ![Eye at tt](doc/eye.png)
 
-Records too long for CI (photocurrent sweep, power-up, reference tolerance,
-noise by source, operating points) are in doc/design_notes.rst with their
-commands. The open items, among them the model, stand in signoff/pending.
+Records too long for CI are in doc/design_notes.rst with their commands and
+the commit each ran on: operating points, photocurrent sweep, power-up,
+reference tolerance, noise by source, the pulse over Cpd 0.1 to 0.5 pF and
+5 to 200 uA, a process-and-mismatch Monte Carlo of the pulse rows, and
+PRBS15 with the timing penalty curve on the model. One item of the plan,
+the RGC input pair's 4 GHz budget, stays in signoff/pending after three
+recorded attempts; it binds no locked row.
 
-## 4. Shaping poles
+## 4. Shaping poles and model
 
-The fitted poles (fit/poles.txt, generated by `make fit`) and the poles
-extracted from the typical-corner ac bench at Cpd 0.4 pF, with the drawn core
-extracted, are compared in the following table. The extraction fits an
-all-pole K/D(s) to each stage's transfer over 10 MHz to 4 GHz. It ignores the
-feedthrough zeros of the pairs, and for the RGC it does not separate the
-output pole from the input pair, so the measured figures are approximate.
-The buffer's pole fell from 15.8 to 9.0 GHz when its followers were made
-smaller to lower the output common mode (design notes, section 3.11). The fit
-still holds 15.8 GHz, and every row holds with the built network.
+The fitted poles (fit/poles.txt, generated by `make fit`) and the poles that
+the model bench extracts at tt, Cpd 0.3 pF, with the drawn core extracted
+(sign-off run of section 3), are compared in the following table. The model
+bench fits each block's transfer in the loaded chain as N/D with its zero
+(model/ and tcl/model.tcl), so the RGC's output pole is told apart from its
+input pair. The buffer's pole is lower than the fit's 15.8 GHz since its
+followers were made smaller to lower the output common mode (design notes,
+section 3.11); every row holds with the built network.
 
-| Stage | Target | Measured (tt, extracted core) | Stage gain |
+| Stage | Target | Model bench (tt, extracted core) | Stage gain |
 |---|---|---|---|
-| rgc output | real 0.88 GHz | pair 1.35 GHz, Q 0.74, and real 7.3 GHz (input pair included) | 949 Ω |
-| shaper1 | pair 1.22 GHz, Q 0.90 | pair 1.28 GHz, Q 0.77 | 1.30 |
-| shaper2 | pair 1.29 GHz, Q 0.90 | pair 1.36 GHz, Q 0.76 | 1.31 |
-| gain | real 3.58 and 0.86 GHz | pair 1.70 GHz, Q 0.53 (two real poles near 1.7 GHz) | 1.72 |
-| buffer | fixed, 15.8 GHz | real 9.0 GHz | 0.84 |
+| RGC | real 0.88 GHz at the output | output 1.18 GHz, input pair 2.19 GHz Q 0.82, zero 6.2 GHz | 981 Ω |
+| shaper1 | pair 1.22 GHz, Q 0.90 | pair 1.34 GHz, Q 0.71, right-half-plane zero 17 GHz | 1.30 |
+| shaper2 | pair 1.29 GHz, Q 0.90 | pair 1.42 GHz, Q 0.71, right-half-plane zero 16 GHz | 1.30 |
+| gain | real 3.58 and 0.86 GHz | section 2.14 GHz, Q 0.46 (real 1.38 and 3.30 GHz), real 12.6 GHz, limit 0.15 V | 1.73 |
+| buffer | fixed, 15.8 GHz | real 7.3 GHz, zero 44 GHz | 0.84 |
+
+The real-number model is SystemVerilog with one module a block (model/),
+run in Icarus by the model bench of signoff/frontend.toml. Each module
+updates on a fixed step with the exact discrete form of its poles for an
+input held over the step. Its parameters come from block simulations that
+the same bench makes at the corner being judged, and it is compared with
+the transistor chain on the isolated pulse at Cpd 0.2, 0.3 and 0.4 pF
+(row model_agreement). `make model-long` runs it on PRBS15 and scans the
+eye against the sampling offset; the datasheet gives the penalty curve.
 
 ## 5. Layout
 
-rgc_pair (82.5 × 98.5 um, 8122 um²) and shaper1 (46.1 × 72.6 um, 3347 um²)
+rgc_pair (82.5 × 98.5 um, 8122 um²) and shaper1 (46.1 × 84.6 um, 3900 um²)
 are drawn by Magic Tcl scripts in layout/ from the kit's device generators,
 followed by a KLayout pass that adds the resistor marks Magic leaves out.
 The two RGC arms share interleaved rows (M1, M2 and the sinks dummy s r r s
@@ -186,8 +205,9 @@ The drawn cells are shown in the figures below.
 
 The tools that the project needs are `signoff` (the sign-off command of this
 machine), ngspice 45 with the kit's OSDI models, Magic, Netgen, KLayout with
-its Python module (`$PYTHON_EXE`), the IHP SG13G2 kit under `$PDK_ROOT`,
-tclsh 8.6 with tcllib and tcltest, GNU make, and gnuplot for the figures.
+its Python module (`$PYTHON_EXE`), Icarus Verilog 13 for the model, the IHP
+SG13G2 kit under `$PDK_ROOT`, tclsh 8.6 with tcllib and tcltest, GNU make,
+and gnuplot for the figures.
 `make setup` (tools/setup.sh) installs the distribution packages and checks
 the rest. Only a last line of `SIGNOFF PASS` from `signoff run` is signed
 off. `SIGNOFF OPEN` means that every failure stands in signoff/pending.
@@ -199,13 +219,16 @@ off. `SIGNOFF OPEN` means that every failure stands in signoff/pending.
 | `make gds` | draws rgc_pair and shaper1 into build/gds |
 | `make test` | regenerates the generated files and compares them, runs the tcltest suite, draws the core, runs `signoff run` on every configuration in signoff/ except records.toml, and prints signoff/pending |
 | `make plots` | draws the datasheet's curves (pulse, eye, transimpedance, noise density) from the runs of `make`, and the pictures of the drawn cells |
-| `make tables` | writes the datasheet's characteristics tables (doc/characteristics.rst) from the sign-off runs in build/signoff |
+| `make tables` | writes the datasheet's characteristics and model tables (doc/characteristics.rst, doc/model_tables.rst) from the sign-off runs in build/signoff and the model record |
 | `make operating-points` | node levels and saturation margins at the four corners |
 | `make sweep-photocurrent` | offset and loop headroom for 0 to 50 uA DC photocurrent, tt and ss_cold |
 | `make powerup` | supply ramp with late reference currents and 40 uA photocurrent, tt and ss_cold |
 | `make sweep-iref` | pulse and ac benches at 0.95, 1 and 1.05 times the reference law, every corner and crossing |
 | `make noise-budget` | noise by device and block at ss_hot, Cpd 0.4 pF |
 | `make crossings` | `signoff run signoff/crossings.toml`, then its figures as a table |
+| `make model-long` | PRBS15 and the timing penalty curve on the model at the four corners, and its figure |
+| `make sweep-pulse` | isolated pulse over Cpd 0.1 to 0.5 pF and 5 to 200 uA on the transistors, tt, ss_cold and ss_hot |
+| `make monte-carlo` | process and mismatch Monte Carlo of the pulse rows with the kit's statistical libraries (SAMPLES, default 200) |
 
 CI runs `.ci/run`, which calls tools/setup.sh and `make test`. The record
 targets run outside CI. They use signoff/records.toml, run at most two
@@ -218,7 +241,8 @@ simulations at a time and write their tables to build/rec/NAME/table.txt.
 | cells/ | one SPICE subcircuit per block, and the top cell |
 | layout/ | Magic scripts of the drawn cells, the resistor-mark pass and the picture script |
 | benches/ | ngspice decks, the bench bias fixture and the generated stimulus |
-| tcl/ | pole fit, pulse, eye, loop-gain and pole measurements, stimulus generator |
+| model/ | real-number SystemVerilog model, one module a block, and its file-driven testbench |
+| tcl/ | pole fit, pulse, eye, loop-gain and pole measurements, model bench and model fits, stimulus generator |
 | tcl/post/ | bench post scripts |
 | tcl/records/ | record scripts behind the record targets |
 | fit/ | chain poles measured on the blocks, generated pole table and report |
