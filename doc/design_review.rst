@@ -12,7 +12,7 @@ is tied to the bench, test or run that covers it. A second reading of the
 plan added cases S1 to S3. The landed circuit was reviewed again by reading
 its netlists and waveforms and by runs outside CI, which gave findings L1 to
 L10. The review of the second landing, with the drawn core and the model,
-gave M1 to M5. Status reflects the runs named in section 6.
+gave M1 to M8. Status reflects the runs named in section 6.
 
 2. Findings of the first review
 ===============================
@@ -324,6 +324,36 @@ following table.
      - Not shielded. Removing it trades ratio_spread -0.002 against
        ratio_error +0.004 at tt.
      - design notes, section 3.7.
+
+   * - M6
+     - The shapers gave 315 of the 500 nA of input noise at ss_hot, Cpd
+       0.4 pF, so the stretch row (450 nA) was missed.
+     - minor
+     - shaper1 is drawn as two slices joined at their ports, shaper2 is
+       doubled at the same current density, the RGC shaping capacitors are
+       removed and the injection devices halved: 443 nA at ss_hot. Power
+       rose from 6.9 to 9.8 mW, inside its 11 mW.
+     - noise and noise_stretch rows; design notes, section 3.10.
+   * - M7
+     - The output common mode reached 0.661 V at ff_cold against the
+       interface's 0.6 V, and two shaper tails sat 5 and 8 mV in triode at
+       ss_hot.
+     - moderate
+     - Tails and buffer sinks on a second nmos line at half the current
+       density (iref_p); output followers at 2.8 uA a square. The common
+       mode is 0.37 to 0.58 V and every tail has 48 mV or more. The
+       followers exceed the plan's 1 uA a square, and the buffer's pole
+       fell from 15.8 to 7.3 GHz, which the built network absorbs.
+     - `make operating-points`; design notes, sections 1 and 3.11.
+   * - M8
+     - The RGC input pair reads about 2.5 GHz at Cpd 0.4 pF on the
+       extracted cell, against the plan's 4 GHz.
+     - minor
+     - None kept. A faster booster gave 2.8 GHz; 4 GHz needs twice the
+       M1 current and a lower R_D, which fails the transimpedance row.
+       The ratio rows hold with the pair where it is.
+     - rgc bench (input_bw_ghz); design notes, section 3.10;
+       signoff/pending.
 
 6. Status
 =========
