@@ -6,6 +6,8 @@
 # reads the model bench's logs of a `signoff run signoff/frontend.toml` and
 # the logs of `make model-long`.
 
+source [file join [file dirname [file normalize [info script]]] records common.tcl]
+
 namespace eval dsmodel {
     variable corners {tt ss_hot ss_cold ff_cold}
     variable cpds    {0p2 0p3 0p4}
@@ -42,26 +44,6 @@ proc dsmodel::get {figures name path} {
     return [dict get $figures $name]
 }
 
-# reStructuredText simple table
-proc dsmodel::table {header rows} {
-    set widths [lmap cell $header {string length $cell}]
-    foreach row $rows {
-        set i 0
-        foreach cell $row {
-            lset widths $i [expr {max([lindex $widths $i], [string length $cell])}]
-            incr i
-        }
-    }
-    set rule [join [lmap w $widths {string repeat = $w}] "  "]
-    set lines [list $rule]
-    foreach row [concat [list $header] $rows] {
-        lappend lines [string trimright [join [lmap cell $row w $widths {format %-*s $w $cell}] "  "]]
-        if {[llength $lines] == 2} { lappend lines $rule }
-    }
-    lappend lines $rule
-    return [join $lines "\n"]
-}
-
 proc dsmodel::render {label signoff record} {
     variable corners
     variable cpds
@@ -76,7 +58,7 @@ proc dsmodel::render {label signoff record} {
     lappend text "The fitted parameters at tt, Cpd 0.3 pF, come from the model bench of\
         $label (drawn core extracted). They are listed in the following table."
     lappend text ""
-    lappend text [table {Block Transfer "Fitted at tt"} [list \
+    lappend text [record::table {Block Transfer "Fitted at tt"} [list \
         [list "RGC input" "R (1 + s tz) / ((1 + s/w_out) pair(w0, Q))" \
             [format "R %.0f Ohm, tz %.1f ps, out %.2f GHz, pair %.2f GHz Q %.2f" \
                 [{*}$f rgc_gain_ohm] [{*}$f rgc_zero_ps] [{*}$f rgc_out_ghz] [{*}$f rgc_f0_ghz] [{*}$f rgc_q]]] \
@@ -110,7 +92,7 @@ proc dsmodel::render {label signoff record} {
             [format "%.1f / %.1f" [get $figures peak_mv_model_0p3 $path] [get $figures peak_mv_0p3 $path]]
         lappend rows $row
     }
-    lappend text [table {Corner "Cpd 0.2 pF" "Cpd 0.3 pF" "Cpd 0.4 pF" "Worst at (bits)"
+    lappend text [record::table {Corner "Cpd 0.2 pF" "Cpd 0.3 pF" "Cpd 0.4 pF" "Worst at (bits)"
         "Peak model / transistors (mV)"} $rows]
     lappend text ""
 
@@ -140,7 +122,7 @@ proc dsmodel::render {label signoff record} {
             lappend rows $row
         }
     }
-    lappend text [table {Corner "Cpd (pF)" "Eye at 0 (%)" "Eye >= 70 % (UI)" "No errors at 0 V (UI)"} $rows]
+    lappend text [record::table {Corner "Cpd (pF)" "Eye at 0 (%)" "Eye >= 70 % (UI)" "No errors at 0 V (UI)"} $rows]
     return [join $text "\n"]
 }
 
