@@ -290,7 +290,9 @@ Further limits apply to every figure in this datasheet:
 - Noise is a .noise estimate. The sign-off samples mismatch only and covers
   the global process spread by its corners. A process-and-mismatch Monte
   Carlo of the pulse rows with the kit's statistical libraries, at tt, is a
-  record outside CI (design notes, section 3.9).
+  record outside CI (design notes, section 3.9). All 200 samples met the
+  pulse rows on commit d6ad26f, with ratio_error 0.045 mean, 0.009 sigma
+  and 0.071 worst.
 - The model is compared with the transistors on the isolated pulse only.
   Its PRBS15 eye and penalty curve (section 6) are figures of the model,
   not of the transistors.

@@ -651,7 +651,7 @@ ss_cold).
 3.9 Process and mismatch Monte Carlo
 ------------------------------------
 
-`make monte-carlo` on commit 26a2725 (drawn core extracted, tt) runs the
+`make monte-carlo` on commit d6ad26f (drawn core extracted, tt) runs the
 pulse bench (Cpd 0.2, 0.3 and 0.4 pF at 40 uA) on 200 samples of the kit's
 process spread and device mismatch. signoff's own samples draw mismatch
 only, so the montecarlo command bench of signoff/records.toml writes its
@@ -668,7 +668,8 @@ device instance with agauss(). Both follow ``.option seed``. On a small deck
 of three devices, one seed gave identical drain currents and process
 parameters twice, while two seeds gave different ones. The record also runs
 seed 1 twice and requires identical figures, and requires seeds 1 and 2 to
-differ, which held (ratio error 0.028 and 0.053).
+differ, which held in both runs below (ratio error 0.028 and 0.053 for
+seeds 1 and 2 on commit 26a2725).
 
 Note that the pmos muew draw of the kit's statistical MOS library lacks the
 comma before num_sigmas, and ngspice then keeps that parameter at its
@@ -676,23 +677,26 @@ nominal value. The deck therefore draws it again after the kit's files,
 with the 2.35 % spread that the library gives.
 
 One sample took 37 s on one core in a first run of one sample
-(`make monte-carlo SAMPLES=1`). 200 samples were therefore estimated at
-31 min on four workers, within one hour, and they resolve a yield to
-0.5 %. The run took 30.8 min. The figures are listed in the following
-table.
+(`make monte-carlo SAMPLES=1`, commit 26a2725). 200 samples were therefore
+estimated at 31 min on four workers, within one hour, and they resolve a
+yield to 0.5 %. On commit d6ad26f the run took 49.5 min with four workers,
+sharing the machine with other records. The figures are listed in the
+following table.
 
 ============  =====  =====  =====  =====  ==========  =========
 Figure        Limit  Mean   Sigma  Worst  Worst seed  Yield (%)
 ============  =====  =====  =====  =====  ==========  =========
 ratio_spread  0.03   0.020  0.002  0.025  130         100.0
-ratio_error   0.08   0.036  0.008  0.060  52          100.0
-isi_pct       8      3.40   0.28   4.28   195         100.0
+ratio_error   0.08   0.045  0.009  0.071  52          100.0
+isi_pct       8      3.42   0.28   4.25   195         100.0
 ============  =====  =====  =====  =====  ==========  =========
 
 Every sample meets all three pulse rows, and no run failed. The mean ratio
-error equals the nominal tt figure (0.036), and the limits of ratio_error
-and ratio_spread lie 5.5 sigma above their means. The ISI varies little
-with process (worst 4.28 % against 8 %).
+error equals the nominal tt figure (0.045). The ratio_error limit lies 3.9
+sigma above its mean and the ratio_spread limit 5 sigma. The ISI varies
+little with process (worst 4.25 % against 8 %). The run on commit 26a2725,
+before the quieter shapers and the low-overdrive tails, gave a mean ratio
+error of 0.036 with sigma 0.008 and the same yield.
 
 3.10 Attempts on the RGC pole budget and the noise stretch row
 --------------------------------------------------------------
