@@ -4,6 +4,7 @@
 
 source [file join [file dirname [info script]] polemeas.tcl]
 source [file join [file dirname [info script]] pulse.tcl]
+source [file join [file dirname [info script]] stimulus.tcl]
 
 namespace eval model {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -377,6 +378,41 @@ proc model::simulate {binary parameters input output log dt_ps stop_ns {every 1}
         error "model: vvp wrote no $output"
     }
     return $output
+}
+
+# ------------------------------------------------------------------------------
+# Runs shared by the model benches
+# ------------------------------------------------------------------------------
+
+# Writes the isolated RZ pulse of the pulse bench as a PWL file and returns
+# its onset, the input's first 50 % crossing
+proc model::pulse_input {path} {
+    set pattern [stimulus::pulse_pattern]
+    set points [stimulus::pwl [dict get $pattern bits] [dict get $pattern start] \
+        [dict get $pattern mean]]
+    write_input $path $points
+    return [pulse::onset [lmap {t i} $points {set t}] [lmap {t i} $points {set i}]]
+}
+
+# Fits the blocks of one Cpd's run in folder and writes model_TAG.par there.
+# Returns the parameters and the file.
+proc model::fit_run {folder cpd writer} {
+    global env
+    set corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : "unnamed"}]
+    set tag [string map {. p} [string trimright $cpd p]]
+    set parameters [parameters [file join $folder blocks_$cpd.dat] [file join $folder gain_dc.dat]]
+    set file [file join $folder model_$tag.par]
+    write_parameters $file $parameters [list \
+        "model parameters, corner $corner, Cpd $cpd" \
+        "written by $writer from blocks_$cpd.dat"]
+    return [list $parameters $file]
+}
+
+# Runs the model on the isolated pulse and measures it
+proc model::pulse_run {binary file input stem t0 dt_ps} {
+    set output [simulate $binary $file $input $stem.dat $stem.log $dt_ps 30]
+    set data [wave::read $output time]
+    return [pulse::measure [wave::x $data] [wave::column $data vout] $t0]
 }
 
 # ------------------------------------------------------------------------------

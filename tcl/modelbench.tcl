@@ -5,12 +5,10 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl post common.tcl]
 source [file join $root tcl model.tcl]
-source [file join $root tcl stimulus.tcl]
 
 namespace eval bench {
     variable cpds    {0.2p 0.3p 0.4p}
     variable dt_ps   1
-    variable stop_ns 30
 }
 
 # ------------------------------------------------------------------------------
@@ -18,23 +16,17 @@ namespace eval bench {
 # ------------------------------------------------------------------------------
 
 proc bench::main {} {
-    global env
     variable cpds
     variable dt_ps
-    variable stop_ns
     set folder [post::folder]
-    set corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : "unnamed"}]
 
     # block transfers and the transistor pulse
     model::ngspice $folder [model::deck model_blocks.sp $folder]
     model::ngspice $folder [model::deck model_pulse.sp $folder]
 
     # the stimulus, as the pulse include carries it
-    set pattern [stimulus::pulse_pattern]
-    set points [stimulus::pwl [dict get $pattern bits] [dict get $pattern start] [dict get $pattern mean]]
     set input [file join $folder model_input.pwl]
-    model::write_input $input $points
-    set t0_model [pulse::onset [lmap {t i} $points {set t}] [lmap {t i} $points {set i}]]
+    set t0_model [model::pulse_input $input]
 
     set binary [model::compile $folder]
     set figures {}
@@ -42,19 +34,10 @@ proc bench::main {} {
     foreach cpd $cpds {
         set tag [string map {. p} [string trimright $cpd p]]
 
-        # parameters from this Cpd's block transfers
-        set parameters [model::parameters [file join $folder blocks_$cpd.dat] \
-            [file join $folder gain_dc.dat]]
-        set file [file join $folder model_$tag.par]
-        model::write_parameters $file $parameters [list \
-            "model parameters, corner $corner, Cpd $cpd" \
-            "written by tcl/modelbench.tcl from blocks_$cpd.dat"]
-
         # model and transistors on the same pulse
-        set output [model::simulate $binary $file $input [file join $folder model_$tag.dat] \
-            [file join $folder model_$tag.log] $dt_ps $stop_ns]
-        set data [wave::read $output time]
-        set modelled [pulse::measure [wave::x $data] [wave::column $data vout] $t0_model]
+        lassign [model::fit_run $folder $cpd tcl/modelbench.tcl] parameters file
+        set modelled [model::pulse_run $binary $file $input [file join $folder model_$tag] \
+            $t0_model $dt_ps]
 
         set data [wave::read [file join $folder transistor_$cpd.dat] time]
         set times [wave::x $data]

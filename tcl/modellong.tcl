@@ -5,7 +5,6 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl post common.tcl]
 source [file join $root tcl model.tcl]
-source [file join $root tcl stimulus.tcl]
 
 namespace eval long {
     variable cpds       {0.2p 0.3p 0.4p}
@@ -20,7 +19,6 @@ namespace eval long {
 }
 
 proc long::main {} {
-    global env
     variable cpds
     variable dt_ps
     variable every
@@ -34,11 +32,8 @@ proc long::main {} {
     set binary [model::compile $folder]
 
     # isolated pulse, for h(ts) and the main cursor's place
-    set pulse [stimulus::pulse_pattern]
-    set points [stimulus::pwl [dict get $pulse bits] [dict get $pulse start] 0.0]
     set pulse_input [file join $folder pulse.pwl]
-    model::write_input $pulse_input $points
-    set t0 [pulse::onset [lmap {t i} $points {set t}] [lmap {t i} $points {set i}]]
+    set t0 [model::pulse_input $pulse_input]
 
     # PRBS15 with one period's tail ahead of it, so that the offset loop has
     # settled when the measured period starts; zero-mean, as the loop holds
@@ -55,17 +50,9 @@ proc long::main {} {
     set figures {}
     foreach cpd $cpds {
         set tag [string map {. p} [string trimright $cpd p]]
-        set parameters [model::parameters [file join $folder blocks_$cpd.dat] \
-            [file join $folder gain_dc.dat]]
-        set file [file join $folder model_$tag.par]
-        model::write_parameters $file $parameters [list \
-            "model parameters, corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : "unnamed"}], Cpd $cpd" \
-            "written by tcl/modellong.tcl from blocks_$cpd.dat"]
-
-        set output [model::simulate $binary $file $pulse_input [file join $folder pulse_$tag.dat] \
-            [file join $folder pulse_$tag.log] $dt_ps 30]
-        set data [wave::read $output time]
-        set isolated [pulse::measure [wave::x $data] [wave::column $data vout] $t0]
+        lassign [model::fit_run $folder $cpd tcl/modellong.tcl] parameters file
+        set isolated [model::pulse_run $binary $file $pulse_input [file join $folder pulse_$tag] \
+            $t0 $dt_ps]
         set centre [expr {$target::edge_s / 2.0 + [dict get $isolated ts] - $t0}]
 
         set output [model::simulate $binary $file $prbs_input [file join $folder prbs15_$tag.dat] \
