@@ -5,6 +5,7 @@
 source [file join [file dirname [info script]] polemeas.tcl]
 source [file join [file dirname [info script]] pulse.tcl]
 source [file join [file dirname [info script]] stimulus.tcl]
+source [file join [file dirname [info script]] ngspice.tcl]
 
 namespace eval model {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -304,7 +305,7 @@ proc model::write_input {path points} {
 }
 
 # ------------------------------------------------------------------------------
-# ngspice
+# Decks
 # ------------------------------------------------------------------------------
 
 # Copies a deck of benches/ into the run folder with the corner's header and
@@ -329,23 +330,6 @@ proc model::deck {template folder} {
     puts -nonewline $channel [string map [list {$ROOT} $root] [join $text "\n"]]
     close $channel
     return $path
-}
-
-# Runs a deck in its folder; a failed run or an error line in its log fails
-proc model::ngspice {folder deck} {
-    set log [file rootname $deck].log
-    set failed [catch {exec sh -c "cd '$folder' && exec ngspice -b '$deck' > '$log' 2>&1"}]
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
-    if {$failed} {
-        error "model: ngspice failed on [file tail $deck], see $log"
-    }
-    foreach line [split $text "\n"] {
-        if {[regexp -nocase {^\s*error|\serror:|timestep too small|simulation aborted} $line]} {
-            error "model: ngspice on [file tail $deck]: [string trim $line]"
-        }
-    }
 }
 
 # ------------------------------------------------------------------------------

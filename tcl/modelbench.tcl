@@ -21,8 +21,8 @@ proc bench::main {} {
     set folder [post::folder]
 
     # block transfers and the transistor pulse
-    model::ngspice $folder [model::deck model_blocks.sp $folder]
-    model::ngspice $folder [model::deck model_pulse.sp $folder]
+    ngspice::run $folder [model::deck model_blocks.sp $folder] model_blocks.sp
+    ngspice::run $folder [model::deck model_pulse.sp $folder] model_pulse.sp
 
     # the stimulus, as the pulse include carries it
     set input [file join $folder model_input.pwl]

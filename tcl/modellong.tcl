@@ -28,7 +28,7 @@ proc long::main {} {
     set folder [post::folder]
     set bit $target::bit_s
 
-    model::ngspice $folder [model::deck model_blocks.sp $folder]
+    ngspice::run $folder [model::deck model_blocks.sp $folder] model_blocks.sp
     set binary [model::compile $folder]
 
     # isolated pulse, for h(ts) and the main cursor's place

@@ -4,6 +4,7 @@
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root tcl montecarlo.tcl]
+source [file join $root tcl ngspice.tcl]
 
 proc setting {name} {
     global env
@@ -47,18 +48,7 @@ proc main {} {
     puts $channel $deck
     close $channel
 
-    # A failed analysis can still leave ngspice's exit code at 0, so its log
-    # is read for errors as well.
-    set log [file join $folder sample.log]
-    cd $folder
-    if {[catch {exec ngspice -b sample.sp > $log 2>@1}]} {
-        error "ngspice failed on sample $seed, see $log"
-    }
-    foreach line [split [slurp $log] "\n"] {
-        if {[regexp -nocase {^\s*error\M} $line] || [regexp -nocase {timestep too small} $line]} {
-            error "ngspice on sample $seed: [string trim $line]"
-        }
-    }
+    ngspice::run $folder [file join $folder sample.sp] "sample $seed"
 
     set figures [exec tclsh [file join $root tcl post pulse.tcl] $folder]
     puts "seed = $seed"
