@@ -18,15 +18,16 @@ Vpdk    pdk   0     {vdd}
 
 * ------------------------------------------------------------------ loop-gain copy
 Xrefb   irefbn irefbp vdd iref_law
+Xtrim   trim0 trim1 trim2 trim3 trim4 vdd 0 trim_levels code={trim_code}
 Xbias   irefbn irefbp vbp vdd 0 bias
 Ipdb    0     pdbi  dc 0 ac 0
 Vpdb    pdbi  pdb   0
 Cpdb    pdb   pdk   0.3p
 Rpdb    pdb   in    20
 Xrgc    in    sig   rep   pdk   irefbn vbp vdd 0 rgc_pair
-Xsh1    sig   rep   s1p   s1n   irefbp vdd 0 shaper1
-Xsh2    s1p   s1n   s2p   s2n   irefbp vdd 0 shaper2
-Xgain   s2p   s2n   gp    gn    irefbp vdd 0 gain
+Xsh1    sig   rep   s1p   s1n   irefbp trim0 trim1 trim2 trim3 trim4 vdd 0 shaper1
+Xsh2    s1p   s1n   s2p   s2n   irefbp trim0 trim1 trim2 trim3 trim4 vdd 0 shaper2
+Xgain   s2p   s2n   gp    gn    irefbp trim0 trim1 trim2 trim3 trim4 vdd 0 gain
 Xbuf    gp    gn    outp  outn  irefbp vdd 0 buffer
 Cloadp  outp  0     50f
 Cloadn  outn  0     50f
@@ -50,7 +51,7 @@ Vpd     pdi   pd    0
 Cpd     pd    pdk   0.3p
 Rpd     pd    inc   20
 Xref    iref_n iref_p vdd iref_law
-Xfe     inc   pdk   outcp outcn iref_n iref_p vdd 0 frontend
+Xfe     inc   pdk   outcp outcn iref_n iref_p trim0 trim1 trim2 trim3 trim4 vdd 0 frontend
 Cloadcp outcp 0     50f
 Cloadcn outcn 0     50f
 

@@ -6,10 +6,11 @@
 .include $ROOT/benches/fixture.sp
 .include $ROOT/cells/frontend.sp
 
-* supply and bias references
+* supply, bias references and trim code
 Vdd     vdd   0     {vdd}
 Vpdk    pdk   0     {vdd}
 Xref    iref_n iref_p vdd iref_law
+Xtrim   trim0 trim1 trim2 trim3 trim4 vdd 0 trim_levels code={trim_code}
 
 * photodiode, 20 Ohm series resistance
 Ipd     0     pdi   dc 0 ac 1
@@ -18,7 +19,7 @@ Cpd     pd    pdk   0.2p
 Rpd     pd    in    20
 
 * front end and its load
-Xfe     in    pdk   outp  outn  iref_n iref_p vdd 0 frontend
+Xfe     in    pdk   outp  outn  iref_n iref_p trim0 trim1 trim2 trim3 trim4 vdd 0 frontend
 Cloadp  outp  0     50f
 Cloadn  outn  0     50f
 
@@ -28,7 +29,7 @@ Bcm     gcm   0     v = 0.5 * (v(xfe.s2p) + v(xfe.s2n))
 Vdiff   gdiff 0     0
 Bgp     ginp  0     v = v(gcm) + 0.5 * v(gdiff)
 Bgn     ginn  0     v = v(gcm) - 0.5 * v(gdiff)
-Xgain   ginp  ginn  gop   gon   iref_p vdd 0 gain
+Xgain   ginp  ginn  gop   gon   iref_p trim0 trim1 trim2 trim3 trim4 vdd 0 gain
 Xbuf    gop   gon   bop   bon   iref_p vdd 0 buffer
 Cw_gop  gop   0     6f
 Cw_gon  gon   0     6f

@@ -6,10 +6,11 @@
 .include $ROOT/benches/fixture.sp
 .include $ROOT/cells/frontend.sp
 
-* supply and bias references
+* supply, bias references and trim code
 Vdd     vdd   0     {vdd}
 Vpdk    pdk   0     {vdd}
 Xref    iref_n iref_p vdd iref_law
+Xtrim   trim0 trim1 trim2 trim3 trim4 vdd 0 trim_levels code={trim_code}
 
 * photodiode, 20 Ohm series resistance, whose noise is counted
 Ipd     0     pd    dc 0 ac 1
@@ -17,7 +18,7 @@ Cpd     pd    pdk   {cpd}
 Rpd     pd    in    20
 
 * front end and its load
-Xfe     in    pdk   outp  outn  iref_n iref_p vdd 0 frontend
+Xfe     in    pdk   outp  outn  iref_n iref_p trim0 trim1 trim2 trim3 trim4 vdd 0 frontend
 Cloadp  outp  0     50f
 Cloadn  outn  0     50f
 

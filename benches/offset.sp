@@ -17,7 +17,8 @@ Cpd     pd    pdk   0.3p
 Rpd     pd    in    20
 
 * front end and its load
-Xfe     in    pdk   outp  outn  iref_n iref_p vdd 0 frontend
+Xtrim   trim0 trim1 trim2 trim3 trim4 vdd 0 trim_levels code={trim_code}
+Xfe     in    pdk   outp  outn  iref_n iref_p trim0 trim1 trim2 trim3 trim4 vdd 0 frontend
 Cloadp  outp  0     50f
 Cloadn  outn  0     50f
 

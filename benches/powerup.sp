@@ -8,8 +8,9 @@
 .include $ROOT/benches/fixture.sp
 .include $ROOT/cells/frontend.sp
 
-* supply ramp, 1 us
+* supply ramp, 1 us, with the trim levels on it
 Vdd     vdd   0     pwl(0 0 1u {vdd})
+Xtrim   trim0 trim1 trim2 trim3 trim4 vdd 0 trim_levels code={trim_code}
 
 * references, 2 us after the supply, 200 ns ramp
 Vlate   late  0     pwl(0 0 3u 0 3.2u 1)
@@ -25,7 +26,7 @@ Cpd     pd    vdd   0.3p
 Rpd     pd    in    20
 
 * front end and its load
-Xfe     in    vdd   outp  outn  iref_n iref_p vdd 0 frontend
+Xfe     in    vdd   outp  outn  iref_n iref_p trim0 trim1 trim2 trim3 trim4 vdd 0 frontend
 Cloadp  outp  0     50f
 Cloadn  outn  0     50f
 

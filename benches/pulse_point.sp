@@ -10,10 +10,11 @@
 * defaults, set per run through at
 .param cpd=0.3p ipeak_ua=40
 
-* supply and bias references
+* supply, bias references and trim code
 Vdd     vdd   0     {vdd}
 Vpdk    pdk   0     {vdd}
 Xref    iref_n iref_p vdd iref_law
+Xtrim   trim0 trim1 trim2 trim3 trim4 vdd 0 trim_levels code={trim_code}
 
 * photodiode, the 40 uA stimulus scaled to ipeak_ua
 Xstim   0     unit  stim_pulse
@@ -24,7 +25,7 @@ Cpd     pd    pdk   {cpd}
 Rpd     pd    in    20
 
 * front end and its load
-Xfe     in    pdk   outp  outn  iref_n iref_p vdd 0 frontend
+Xfe     in    pdk   outp  outn  iref_n iref_p trim0 trim1 trim2 trim3 trim4 vdd 0 frontend
 Cloadp  outp  0     50f
 Cloadn  outn  0     50f
 

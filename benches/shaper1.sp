@@ -7,9 +7,10 @@ Skova-Shaper first shaping stage on its own
 
 .include $ROOT/benches/fixture.sp
 
-* supply and bias references
+* supply, bias references and trim code
 Vdd     vdd   0     {vdd}
 Xref    iref_n iref_p vdd iref_law
+Xtrim   trim0 trim1 trim2 trim3 trim4 vdd 0 trim_levels code={trim_code}
 Xbias   iref_n iref_p vbp vdd 0 bias
 
 * driver, one RGC output a side
@@ -23,8 +24,8 @@ Isp     inp   0     230u
 Isn     inn   0     230u
 
 * stage under test, loaded by the next stage and its wiring
-Xdut    inp   inn   outp  outn  iref_p vdd 0 shaper1
-Xnext   outp  outn  s2p   s2n   iref_p vdd 0 shaper2
+Xdut    inp   inn   outp  outn  iref_p trim0 trim1 trim2 trim3 trim4 vdd 0 shaper1
+Xnext   outp  outn  s2p   s2n   iref_p trim0 trim1 trim2 trim3 trim4 vdd 0 shaper2
 Cwp     outp  0     6f
 Cwn     outn  0     6f
 

@@ -2,7 +2,7 @@
 * frontend.sp  Skova-Shaper receiver front end, top level
 * ------------------------------------------------------------------------------
 
-.subckt frontend in pdref outp outn iref_n iref_p vdd vss
+.subckt frontend in pdref outp outn iref_n iref_p trim0 trim1 trim2 trim3 trim4 vdd vss
 
 * bias lines
 Xbias   iref_n iref_p vbp vdd vss bias
@@ -12,9 +12,9 @@ Xrgc    in   sig  rep  pdref iref_n vbp vdd vss rgc_pair
 Xclamp  in   vdd  vss  input_clamp
 
 * shaping network, gain and output buffer, on the low-overdrive line
-Xsh1    sig  rep  s1p  s1n  iref_p vdd vss shaper1
-Xsh2    s1p  s1n  s2p  s2n  iref_p vdd vss shaper2
-Xgain   s2p  s2n  gp   gn   iref_p vdd vss gain
+Xsh1    sig  rep  s1p  s1n  iref_p trim0 trim1 trim2 trim3 trim4 vdd vss shaper1
+Xsh2    s1p  s1n  s2p  s2n  iref_p trim0 trim1 trim2 trim3 trim4 vdd vss shaper2
+Xgain   s2p  s2n  gp   gn   iref_p trim0 trim1 trim2 trim3 trim4 vdd vss gain
 Xbuf    gp   gn   outp outn iref_p vdd vss buffer
 
 * offset loop, senses the outputs and sinks from both RGC outputs

@@ -9,12 +9,12 @@
 * Two identical slices share inputs, outputs and bias, which halves the noise
 * power of the stage against one slice at the same gain, w0 and Q. Their inner
 * nodes stay apart, as drawn, and carry the same voltages.
-.subckt shaper1 inp inn outp outn vbn vdd vss
-Xa     inp  inn  outp outn vbn  vdd  vss  shaper1_slice
-Xb     inp  inn  outp outn vbn  vdd  vss  shaper1_slice
+.subckt shaper1 inp inn outp outn vbn trim0 trim1 trim2 trim3 trim4 vdd vss
+Xa     inp  inn  outp outn vbn  trim0 trim1 trim2 trim3 trim4 vdd  vss  shaper1_slice
+Xb     inp  inn  outp outn vbn  trim0 trim1 trim2 trim3 trim4 vdd  vss  shaper1_slice
 .ends shaper1
 
-.subckt shaper1_slice inp inn outp outn vbn vdd vss
+.subckt shaper1_slice inp inn outp outn vbn trim0 trim1 trim2 trim3 trim4 vdd vss
 
 * input pair, 0.25 mA a side, degenerated for linearity and to hold the
 * stage gain near 1.3
@@ -40,9 +40,11 @@ XR1n   vdd  xn   vss  rppd w=2u l=4.8u b=0
 XR2p   vdd  outp vss  rppd w=2u l=6.7u b=0
 XR2n   vdd  outn vss  rppd w=2u l=6.7u b=0
 
-* shaping capacitors, nmos in inversion at about 0.95 V
-XC1p   vss  xp   vss  vss sg13_lv_nmos w=18.4u l=1u ng=2
-XC1n   vss  xn   vss  vss sg13_lv_nmos w=18.4u l=1u ng=2
-XC2p   vss  outp vss  vss sg13_lv_nmos w=12.4u l=1u ng=2
-XC2n   vss  outn vss  vss sg13_lv_nmos w=12.4u l=1u ng=2
+* shaping capacitors, trim banks of nmos in inversion at about 0.95 V
+* A unit is 1.6 % of its node's capacitance at code 16, where the fixed part
+* brings the node to its nominal capacitance.
+XC1p   xp   trim0 trim1 trim2 trim3 trim4 vdd vss trim_cap wfix=10.79u nfix=2 wu=0.41u wsw=7.84u wp=1.64u
+XC1n   xn   trim0 trim1 trim2 trim3 trim4 vdd vss trim_cap wfix=10.79u nfix=2 wu=0.41u wsw=7.84u wp=1.64u
+XC2p   outp trim0 trim1 trim2 trim3 trim4 vdd vss trim_cap wfix=6.78u nfix=2 wu=0.30u wsw=5.76u wp=1.2u
+XC2n   outn trim0 trim1 trim2 trim3 trim4 vdd vss trim_cap wfix=6.78u nfix=2 wu=0.30u wsw=5.76u wp=1.2u
 .ends shaper1_slice

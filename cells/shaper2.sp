@@ -9,7 +9,7 @@
 * and every load half that stage's value, which keeps gain, w0 and Q and
 * halves the noise power referred to the input.
 
-.subckt shaper2 inp inn outp outn vbn vdd vss
+.subckt shaper2 inp inn outp outn vbn trim0 trim1 trim2 trim3 trim4 vdd vss
 
 * input pair, 0.5 mA a side, degenerated for linearity and to hold the
 * stage gain near 1.3
@@ -35,11 +35,15 @@ XR1n   vdd  xn   vss  rppd w=4u l=4.8u b=0
 XR2p   vdd  outp   vss  rppd w=4u l=6.7u b=0
 XR2n   vdd  outn   vss  rppd w=4u l=6.7u b=0
 
-* shaping capacitors, nmos in inversion at about 0.95 V
-XC1p   vss  xp   vss  vss sg13_lv_nmos w=34.6u l=1u ng=4
-XC1n   vss  xn   vss  vss sg13_lv_nmos w=34.6u l=1u ng=4
-XC2p   vss  outp   vss  vss sg13_lv_nmos w=27.6u l=1u ng=4  $ more than twice, the gain stage's input being a smaller share of the node
-XC2n   vss  outn   vss  vss sg13_lv_nmos w=27.6u l=1u ng=4
+* shaping capacitors, trim banks of nmos in inversion at about 0.95 V
+* A unit is 1.6 % of its node's capacitance at code 16, where the fixed part
+* brings the node to its nominal capacitance. The outputs' banks are more
+* than twice shaper1's, the gain stage's input being a smaller share of the
+* node.
+XC1p   xp   trim0 trim1 trim2 trim3 trim4 vdd vss trim_cap wfix=20.0u nfix=4 wu=0.79u wsw=15.2u wp=3.16u
+XC1n   xn   trim0 trim1 trim2 trim3 trim4 vdd vss trim_cap wfix=20.0u nfix=4 wu=0.79u wsw=15.2u wp=3.16u
+XC2p   outp trim0 trim1 trim2 trim3 trim4 vdd vss trim_cap wfix=15.455u nfix=4 wu=0.655u wsw=12.56u wp=2.62u
+XC2n   outn trim0 trim1 trim2 trim3 trim4 vdd vss trim_cap wfix=15.455u nfix=4 wu=0.655u wsw=12.56u wp=2.62u
 
 Cw_xp   xp   vss 6f
 Cw_xn   xn   vss 6f
