@@ -10,9 +10,14 @@ BENCHES  := ac pulse noise eye offset power loop rgc pdref
 TYPICAL  := build/typical
 SAMPLES  ?= 200
 
+# Simulations at a time for the main job and the records; the Monte Carlo
+# record takes twice this.
+JOBS     ?= 4
+export JOBS
+
 .PHONY: all setup typical fit stimulus generated unit signoff test clean plots gds tables
 .PHONY: records operating-points sweep-photocurrent powerup sweep-iref noise-budget crossings
-.PHONY: sweep-pulse monte-carlo model-long
+.PHONY: sweep-pulse monte-carlo model-long conditions overload
 
 all: typical
 
@@ -23,11 +28,27 @@ setup:
 
 # ------------------------------------------------------------------ main job
 
+# Minutes of one core at tt for each bench, printed as the expected time.
+minutes.ac     := 0.3
+minutes.pulse  := 1.5
+minutes.noise  := 0.1
+minutes.eye    := 5
+minutes.offset := 1.5
+minutes.power  := 0.1
+minutes.loop   := 0.2
+minutes.rgc    := 0.2
+minutes.pdref  := 0.3
+
 typical: fit gds
 	@mkdir -p $(TYPICAL)
 	@for bench in $(BENCHES); do \
-	    echo "== bench $$bench at tt"; \
-	    $(SIGNOFF) sim signoff/frontend.toml $$bench --corner tt \
+	    case $$bench in \
+	        ac) m=$(minutes.ac);; pulse) m=$(minutes.pulse);; noise) m=$(minutes.noise);; \
+	        eye) m=$(minutes.eye);; offset) m=$(minutes.offset);; power) m=$(minutes.power);; \
+	        loop) m=$(minutes.loop);; rgc) m=$(minutes.rgc);; pdref) m=$(minutes.pdref);; \
+	    esac; \
+	    echo "== bench $$bench at tt, about $$m min of one core"; \
+	    $(SIGNOFF) sim signoff/frontend.toml $$bench --corner tt -j $(JOBS) \
 	        --out $(TYPICAL)/$$bench > $(TYPICAL)/$$bench.log 2>&1 \
 	        || { cat $(TYPICAL)/$$bench.log; exit 1; }; \
 	done
@@ -115,7 +136,8 @@ tables:
 # configuration is also part of `make signoff`; its target here prints the
 # table of its figures.
 
-records: operating-points sweep-photocurrent powerup sweep-iref noise-budget sweep-pulse monte-carlo model-long
+records: operating-points sweep-photocurrent powerup sweep-iref noise-budget sweep-pulse monte-carlo model-long \
+         conditions overload
 
 operating-points:
 	$(TCLSH) tcl/records/operating_points.tcl
@@ -137,6 +159,12 @@ sweep-pulse: gds
 
 monte-carlo: gds
 	$(TCLSH) tcl/records/monte_carlo.tcl $(SAMPLES)
+
+conditions:
+	$(TCLSH) tcl/records/conditions.tcl
+
+overload:
+	$(TCLSH) tcl/records/overload.tcl
 
 crossings:
 	$(SIGNOFF) run signoff/crossings.toml

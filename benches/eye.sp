@@ -15,10 +15,15 @@ Vdd     vdd   0     {vdd}
 Vpdk    pdk   0     {vdd}
 Xref    iref_n iref_p vdd iref_law
 
+* photocurrent scale, 1 except in the overload record
+.param pd_gain=1
+
 * photodiode at the pattern mean from time zero, so the offset loop starts
 * settled, plus the zero-mean pattern
-Ipd     0     pdi   dc 10.0787401575u
-Xstim   0     pdi   stim_prbs7
+Ipd     0     pdi   dc {pd_gain*10.0787401575u}
+Xstim   0     sx    stim_prbs7
+Vsx     sx    0     0
+Fstim   0     pdi   Vsx {pd_gain}
 Vpd     pdi   pd    0
 Cpd     pd    pdk   {cpd}
 Rpd     pd    in    20

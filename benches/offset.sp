@@ -1,6 +1,6 @@
 * Skova-Shaper output offset, one mismatch sample a run
 * ------------------------------------------------------------------------------
-* offset.sp  Differential output offset, dark and at the data mean
+* offset.sp  Differential output offset, dark, at the data mean and 50 uA
 * ------------------------------------------------------------------------------
 
 .include $ROOT/benches/fixture.sp
@@ -11,7 +11,8 @@ Vdd     vdd   0     {vdd}
 Vpdk    pdk   0     {vdd}
 Xref    iref_n iref_p vdd iref_law
 
-* dark photodiode, then the RZ PRBS7 mean photocurrent
+* dark photodiode, the RZ PRBS7 mean photocurrent, then the top of the
+* photocurrent range
 Ipd     0     pd    dc 0
 Cpd     pd    pdk   0.3p
 Rpd     pd    in    20
@@ -25,20 +26,22 @@ Cloadn  outn  0     50f
 
 .control
 set num_threads=1
-tran 100p 200n
-let vout_diff = v(outp) - v(outn)
-let vint_diff = v(xfe.xloop.vint) - v(xfe.xloop.vref)
-meas tran vos_v  avg vout_diff from=150n to=200n
-meas tran vint_v avg vint_diff from=150n to=200n
-let vos_mv  = vos_v * 1e3
-let vint_mv = vint_v * 1e3
+
+* The loop holds its settled state at the operating point, so a DC solution
+* gives the offset that a transient from it would average to.
+op
+let vos_mv  = (v(outp) - v(outn)) * 1e3
+let vint_mv = (v(xfe.xloop.vint) - v(xfe.xloop.vref)) * 1e3
 print vos_mv vint_mv
 
 alter @Ipd[dc] = 10.0787401575u
-tran 100p 200n
-let vout_diff = v(outp) - v(outn)
-meas tran vos_mean_v avg vout_diff from=150n to=200n
-let vos_mean_mv = vos_mean_v * 1e3
+op
+let vos_mean_mv = (v(outp) - v(outn)) * 1e3
 print vos_mean_mv
+
+alter @Ipd[dc] = 50u
+op
+let vos_pd50_mv = (v(outp) - v(outn)) * 1e3
+print vos_pd50_mv
 .endc
 .end

@@ -227,6 +227,24 @@ Offset at the data mean judged at tt only
   hold at every corner. The row now names the four corners, as the locked
   offset row does.
 
+Offset loop short of gain at the top of the photocurrent range
+  At 50 uA of DC photocurrent the offset reached +16.1 mV (mean + 3 sigma
+  of 30 samples, ss_hot, extracted core), although the range is stated to
+  50 uA. The loop's DC gain was only 17 to 40: the sense device on vint ran
+  close to triode at vint 0.74 V, and the prefilter's common-mode divider
+  (rhigh 75 um into 150 um) lost a third of the sensed signal. The sense
+  pair and the mirror are now twice as long and wide (same current
+  density, four times the output resistance and area), the prefilter
+  resistors shorter and the common-mode resistors longer (3 % loss), the
+  integrating capacitor doubled to keep the phase margin, and the
+  injection pair's degeneration shortened. The loop bench now gives a DC
+  gain of 74 to 189, a phase margin of 66 to 79 deg and a corner of 167 to
+  265 kHz at the four corners, and the offset at 50 uA stays within
+  -1.5 to +6.3 mV (ss_hot worst, 30 samples, schematic offset loop with the
+  drawn core extracted). The offset bench now takes each point from an
+  operating point instead of a 200 ns transient from it; at tt both agree
+  to five digits, and a sample costs a tenth of the time.
+
 3. Records outside CI
 =====================
 

@@ -46,3 +46,22 @@ if {[catch {
 puts $header
 puts "|---|---|---|---|---|---|---|---|"
 puts [join $table "\n"]
+
+# verdict over the status column
+set met 0
+set missed {}
+foreach row $table {
+    set cells [lmap cell [split $row |] {string trim $cell}]
+    set status [lindex $cells 8]
+    if {[string match "met*" $status]} {
+        incr met
+    } else {
+        lappend missed "[lindex $cells 1] ([lindex $cells 5])"
+    }
+}
+if {[llength $missed] == 0} {
+    puts "typical corner: all $met rows met"
+} else {
+    puts "typical corner: $met rows met, [llength $missed] not met: [join $missed {; }]"
+    exit 1
+}

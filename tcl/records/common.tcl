@@ -5,11 +5,16 @@
 namespace eval record {
     variable root    [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable config  signoff/records.toml
-    variable workers 2
+    variable workers [expr {[info exists ::env(JOBS)] ? $::env(JOBS) : 2}]
     variable pending {}
     variable running 0
     variable results [dict create]
     variable failures {}
+}
+
+if {![string is integer -strict $record::workers] || $record::workers < 1} {
+    puts stderr "records: JOBS must be a whole number of at least 1, not '$record::workers'"
+    exit 2
 }
 
 # ------------------------------------------------------------------ simulation pool

@@ -34,6 +34,8 @@ proc main {} {
         transimpedance  0.4p %.1f
         input_stability 0.2p %.1f
         input_stability 0.4p %.1f
+        noise           0.2p %.1f
+        noise           0.4p %.1f
         eye             0.2p %.1f
         eye             0.4p %.1f
         function        0.2p %.0f
@@ -51,7 +53,7 @@ proc main {} {
         lappend rows $row
     }
     set header {Corner ratio_error ratio_spread "isi (%)" "Zt 0.2p (dBOhm)" "Zt 0.4p"
-        "PM 0.2p (deg)" "PM 0.4p" "Eye 0.2p (%)" "Eye 0.4p" "Errors 0.2p" "Errors 0.4p"}
+        "PM 0.2p (deg)" "PM 0.4p" "Noise 0.2p (nA)" "Noise 0.4p" "Eye 0.2p (%)" "Eye 0.4p" "Errors 0.2p" "Errors 0.4p"}
     set text [list \
         "The crossing corners give the figures below, from the last run of signoff/crossings.toml." \
         "" \

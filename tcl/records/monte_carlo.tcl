@@ -16,7 +16,7 @@ proc main {count} {
     if {![string is integer -strict $count] || $count < 1} {
         error "sample count '$count' is not a positive integer"
     }
-    set record::workers 4
+    set record::workers [expr {2 * $record::workers}]
 
     for {set seed 1} {$seed <= $count} {incr seed} {
         record::queue sample_$seed montecarlo tt $out/sample_$seed --at sample=$seed --samples 0

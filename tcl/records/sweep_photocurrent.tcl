@@ -6,7 +6,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 proc main {} {
     set out      build/rec/sweep_photocurrent
-    set corners  {tt ss_cold}
+    set corners  {tt ss_hot ss_cold ff_cold}
     set currents {0 5 10 15 20 25 30 35 40 45 50}
 
     # device parameters need the schematic's instance names
