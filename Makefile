@@ -13,6 +13,7 @@ SAMPLES  ?= 200
 .PHONY: all setup typical fit stimulus generated unit signoff test clean plots gds tables
 .PHONY: records operating-points sweep-photocurrent powerup sweep-iref noise-budget crossings
 .PHONY: sweep-pulse monte-carlo model-long
+.PHONY: logic logic-figures logic-compile logic-search flow
 
 all: typical
 
@@ -68,6 +69,55 @@ build/gds/%.gds: layout/%.tcl layout/marks.py
 	    || { tail -20 build/gds/$*.log; exit 1; }
 	@test -s $@ || { tail -20 build/gds/$*.log; echo "magic wrote no $@"; exit 1; }
 	$(PYTHON_EXE) layout/marks.py $@
+
+# ------------------------------------------------------------------ calibration logic
+
+IVERILOG  ?= iverilog
+VVP       ?= vvp
+STDCELL_V := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+LOGIC_RTL := rtl/taucal.sv rtl/taucal_top.sv $(STDCELL_V)/sg13g2_stdcell.v $(STDCELL_V)/sg13g2_udp.v
+LOGIC_DIR ?= build/logic
+PERIODS   ?= tests/cases/taucal_periods.txt
+
+# The kit's cell models draw 'sorry' notes on their specify blocks from
+# Icarus, so compiler output goes to a log that is shown only on failure.
+define compile_bench
+	@mkdir -p $(LOGIC_DIR)
+	$(IVERILOG) -g2012 -s $(1) -o $(LOGIC_DIR)/$(1).vvp $(LOGIC_RTL) $(2) \
+	    > $(LOGIC_DIR)/$(1).compile.log 2>&1 || { cat $(LOGIC_DIR)/$(1).compile.log; exit 1; }
+endef
+
+# Self-checking bench and reset test; both run, and either one's failure fails
+logic: logic-compile
+	@status=0; \
+	$(VVP) -n $(LOGIC_DIR)/taucal_tb.vvp || status=1; \
+	$(VVP) -n $(LOGIC_DIR)/taucal_reset_tb.vvp || status=1; \
+	exit $$status
+
+# The same for signoff, which judges the printed counts. With +figures a bench
+# that counted failures ends without an error, so that its count is read; a
+# bench that printed no count fails.
+logic-figures: logic-compile
+	@for bench in taucal_tb:failures taucal_reset_tb:unknown_outputs; do \
+	    name=$${bench%%:*}; figure=$${bench#*:}; \
+	    $(VVP) -n $(LOGIC_DIR)/$$name.vvp +figures > $(LOGIC_DIR)/$$name.log 2>&1; \
+	    cat $(LOGIC_DIR)/$$name.log; \
+	    grep -Eq "^$$figure = [0-9]+$$" $(LOGIC_DIR)/$$name.log \
+	        || { echo "$$name printed no $$figure"; exit 1; }; \
+	done
+
+logic-compile:
+	$(call compile_bench,taucal_tb,model/taucal_osc.sv tb/taucal_tb.sv)
+	$(call compile_bench,taucal_reset_tb,tb/taucal_reset_tb.sv)
+
+# One calibration on the periods of PERIODS (lines "code period_ns")
+logic-search:
+	$(call compile_bench,taucal_search_tb,tb/taucal_search_tb.sv)
+	$(VVP) -n $(LOGIC_DIR)/taucal_search_tb.vvp +periods=$(PERIODS)
+
+# The logic with its clock gate through the stock OpenROAD flow, in build/flow
+flow:
+	bash flow/taucal_flow.sh
 
 # ------------------------------------------------------------------ checks
 
