@@ -11,6 +11,7 @@
 Vdd     vdd   0     dc {vdd} ac 10m
 Vpdk    pdk   0     {vdd}
 Xref    iref_n iref_p vdd iref_law
+Xtrim   trim0 trim1 trim2 trim3 trim4 vdd 0 trim_levels code={trim_code}
 
 * photodiode, 20 Ohm series resistance
 Ipd     0     pdi   dc 0 ac 0
@@ -19,7 +20,7 @@ Cpd     pd    pdk   {cpd}
 Rpd     pd    in    20
 
 * front end and its load
-Xfe     in    pdk   outp  outn  iref_n iref_p vdd 0 frontend
+Xfe     in    pdk   outp  outn  iref_n iref_p trim0 trim1 trim2 trim3 trim4 vdd 0 frontend
 Cloadp  outp  0     50f
 Cloadn  outn  0     50f
 

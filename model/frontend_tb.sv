@@ -6,7 +6,8 @@
 
 // Plusargs: +params=FILE (name value a line), +input=FILE (PWL of the
 // photocurrent, time in s and current in A a line), +output=FILE, +dt_ps,
-// +stop_ns, and +every=N to write every Nth step.
+// +stop_ns, +every=N to write every Nth step, and +trim_code and +fit_code
+// (both 16 unless given).
 module frontend_tb;
     localparam int COUNT = 22;
 
@@ -20,6 +21,8 @@ module frontend_tb;
     int  seen   [COUNT];
 
     logic clk = 1'b0;
+    int   trim_code = 16;
+    int   fit_code  = 16;
     real  dt_s;
     real  current = 0.0;
     real  vout;
@@ -39,7 +42,7 @@ module frontend_tb;
         .gain_gain(values[13]), .gain_f0_hz(values[14]), .gain_q(values[15]),
         .gain_pole_hz(values[16]), .gain_limit_v(values[17]),
         .buffer_gain(values[18]), .buffer_zero_s(values[19]), .buffer_hz(values[20]),
-        .loop_corner_hz(values[21]),
+        .loop_corner_hz(values[21]), .trim_code(trim_code), .fit_code(fit_code),
         .current(current), .vout(vout));
 
     // A pole frequency, a q or a limit must be positive, a gain must not be zero, and a
@@ -137,6 +140,10 @@ module frontend_tb;
         if (!$value$plusargs("dt_ps=%g", dt_ps))        $fatal(1, "model: no +dt_ps");
         if (!$value$plusargs("stop_ns=%g", stop_ns))    $fatal(1, "model: no +stop_ns");
         if (!$value$plusargs("every=%d", every))        every = 1;
+        if ($value$plusargs("trim_code=%d", trim_code) && (trim_code < 0 || trim_code > 31))
+            $fatal(1, "model: trim_code %0d out of 0 to 31", trim_code);
+        if ($value$plusargs("fit_code=%d", fit_code) && (fit_code < 0 || fit_code > 31))
+            $fatal(1, "model: fit_code %0d out of 0 to 31", fit_code);
         if (dt_ps <= 0.0 || stop_ns <= 0.0 || every < 1) $fatal(1, "model: bad step or stop time");
 
         read_params(params_path);

@@ -347,11 +347,13 @@ proc model::compile {folder} {
 }
 
 # Runs the bench; vvp's own messages go to log. A $fatal or a missing output
-# fails.
-proc model::simulate {binary parameters input output log dt_ps stop_ns {every 1}} {
+# fails. codes holds the trim code in use and the code of the block fits.
+proc model::simulate {binary parameters input output log dt_ps stop_ns {every 1} {codes {16 16}}} {
     file delete -force $output
+    lassign $codes trim_code fit_code
     set failed [catch {exec vvp -n $binary +params=$parameters +input=$input \
-        +output=$output +dt_ps=$dt_ps +stop_ns=$stop_ns +every=$every > $log 2>@1}]
+        +output=$output +dt_ps=$dt_ps +stop_ns=$stop_ns +every=$every \
+        +trim_code=$trim_code +fit_code=$fit_code > $log 2>@1}]
     set channel [open $log r]
     set text [read $channel]
     close $channel

@@ -158,6 +158,54 @@ test model-2.3 {the gain stage limits at its VL} -body {
     list [chain_step $path]
 } -match near -result [list [expr {1.66 * 0.85 * 1e-3 * tanh(1e-6 * 1000.0 * 1.69 / 1e-3)}] 1e-8]
 
+# Runs the chain on a 1 uA step from 1 ns; returns the output 0.6 ns later,
+# on the rising edge, where the poles' places show
+proc chain_edge {parameters_path {codes {16 16}}} {
+    global scratch
+    set input [file join $scratch edge.pwl]
+    model::write_input $input {0.0 0.0 1e-9 0.0 1.001e-9 1e-6 1e-6 1e-6}
+    set output [model::simulate [chain_binary] $parameters_path $input \
+        [file join $scratch edge.dat] [file join $scratch edge.log] 1 1.6 1 $codes]
+    set data [wave::read $output time]
+    return [lindex [wave::column $data vout] end]
+}
+
+# the trimmed blocks' frequencies divided by ratio
+proc slowed {parameters ratio} {
+    foreach name {rgc_out_hz shaper1_f0_hz shaper2_f0_hz gain_f0_hz gain_pole_hz} {
+        dict set parameters $name [expr {[dict get $parameters $name] / $ratio}]
+    }
+    return $parameters
+}
+
+test model-8.1 {code 26 fitted at 16 equals the blocks slowed by 1.16} -body {
+    set path [file join $scratch trim16.par]
+    model::write_parameters $path $good_parameters {"test"}
+    set slow [file join $scratch trim_slow.par]
+    model::write_parameters $slow [slowed $good_parameters 1.16] {"test"}
+    expr {abs([chain_edge $path {26 16}] - [chain_edge $slow]) < 1e-12}
+} -result 1
+
+test model-8.2 {the fit code counts the other way} -body {
+    set path [file join $scratch trim_fit.par]
+    model::write_parameters $path $good_parameters {"test"}
+    set fast [file join $scratch trim_fast.par]
+    model::write_parameters $fast [slowed $good_parameters [expr {1.0 / 1.16}]] {"test"}
+    expr {abs([chain_edge $path {16 26}] - [chain_edge $fast]) < 1e-12}
+} -result 1
+
+test model-8.3 {a trimmed edge differs from the untrimmed one} -body {
+    set path [file join $scratch trim_same.par]
+    model::write_parameters $path $good_parameters {"test"}
+    expr {abs([chain_edge $path {26 16}] - [chain_edge $path]) > 0.05 * abs([chain_edge $path])}
+} -result 1
+
+test model-8.4 {a code outside 0 to 31 fails} -body {
+    set path [file join $scratch trim_bad.par]
+    model::write_parameters $path $good_parameters {"test"}
+    list [catch {chain_edge $path {32 16}} result] [string match "*trim_code 32*" $result]
+} -result {1 1}
+
 foreach {name text message} {
     missing_key   {drop rgc_q}                   {lacks rgc_q}
     garbled_value {set rgc_q 0.8x}               {expected 'name value'}
