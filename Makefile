@@ -175,7 +175,7 @@ plots: gds
 RUN ?= commit $(shell git rev-parse --short HEAD 2>/dev/null)
 
 tables:
-	$(TCLSH) tcl/datasheet_tables.tcl -label "$(RUN)" -out doc/characteristics.rst build/signoff
+	$(TCLSH) tcl/datasheet_tables.tcl -label "$(RUN)" -out doc/characteristics.rst -readme README.md build/signoff
 	$(TCLSH) tcl/datasheet_model.tcl -label "$(RUN)" -signoff build/signoff/frontend \
 	    -record build/rec/model_long -out doc/model_tables.rst
 
