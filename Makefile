@@ -10,9 +10,15 @@ BENCHES  := ac pulse noise eye offset power loop rgc pdref
 TYPICAL  := build/typical
 SAMPLES  ?= 200
 
+# Simulations at a time for the main job and the records; the Monte Carlo
+# record takes twice this.
+JOBS     ?= 4
+export JOBS
+
 .PHONY: all setup typical fit stimulus generated unit signoff test clean plots gds tables
 .PHONY: records operating-points sweep-photocurrent powerup sweep-iref noise-budget crossings
-.PHONY: sweep-pulse monte-carlo model-long
+.PHONY: sweep-pulse monte-carlo model-long conditions overload
+.PHONY: logic logic-figures logic-compile logic-search flow
 
 all: typical
 
@@ -23,11 +29,27 @@ setup:
 
 # ------------------------------------------------------------------ main job
 
+# Minutes of one core at tt for each bench, printed as the expected time.
+minutes.ac     := 0.3
+minutes.pulse  := 1.5
+minutes.noise  := 0.1
+minutes.eye    := 5
+minutes.offset := 1.5
+minutes.power  := 0.1
+minutes.loop   := 0.2
+minutes.rgc    := 0.2
+minutes.pdref  := 0.3
+
 typical: fit gds
 	@mkdir -p $(TYPICAL)
 	@for bench in $(BENCHES); do \
-	    echo "== bench $$bench at tt"; \
-	    $(SIGNOFF) sim signoff/frontend.toml $$bench --corner tt \
+	    case $$bench in \
+	        ac) m=$(minutes.ac);; pulse) m=$(minutes.pulse);; noise) m=$(minutes.noise);; \
+	        eye) m=$(minutes.eye);; offset) m=$(minutes.offset);; power) m=$(minutes.power);; \
+	        loop) m=$(minutes.loop);; rgc) m=$(minutes.rgc);; pdref) m=$(minutes.pdref);; \
+	    esac; \
+	    echo "== bench $$bench at tt, about $$m min of one core"; \
+	    $(SIGNOFF) sim signoff/frontend.toml $$bench --corner tt -j $(JOBS) \
 	        --out $(TYPICAL)/$$bench > $(TYPICAL)/$$bench.log 2>&1 \
 	        || { cat $(TYPICAL)/$$bench.log; exit 1; }; \
 	done
@@ -69,6 +91,55 @@ build/gds/%.gds: layout/%.tcl layout/marks.py
 	@test -s $@ || { tail -20 build/gds/$*.log; echo "magic wrote no $@"; exit 1; }
 	$(PYTHON_EXE) layout/marks.py $@
 
+# ------------------------------------------------------------------ calibration logic
+
+IVERILOG  ?= iverilog
+VVP       ?= vvp
+STDCELL_V := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+LOGIC_RTL := rtl/taucal.sv rtl/taucal_top.sv $(STDCELL_V)/sg13g2_stdcell.v $(STDCELL_V)/sg13g2_udp.v
+LOGIC_DIR ?= build/logic
+PERIODS   ?= tests/cases/taucal_periods.txt
+
+# The kit's cell models draw 'sorry' notes on their specify blocks from
+# Icarus, so compiler output goes to a log that is shown only on failure.
+define compile_bench
+	@mkdir -p $(LOGIC_DIR)
+	$(IVERILOG) -g2012 -s $(1) -o $(LOGIC_DIR)/$(1).vvp $(LOGIC_RTL) $(2) \
+	    > $(LOGIC_DIR)/$(1).compile.log 2>&1 || { cat $(LOGIC_DIR)/$(1).compile.log; exit 1; }
+endef
+
+# Self-checking bench and reset test; both run, and either one's failure fails
+logic: logic-compile
+	@status=0; \
+	$(VVP) -n $(LOGIC_DIR)/taucal_tb.vvp || status=1; \
+	$(VVP) -n $(LOGIC_DIR)/taucal_reset_tb.vvp || status=1; \
+	exit $$status
+
+# The same for signoff, which judges the printed counts. With +figures a bench
+# that counted failures ends without an error, so that its count is read; a
+# bench that printed no count fails.
+logic-figures: logic-compile
+	@for bench in taucal_tb:failures taucal_reset_tb:unknown_outputs; do \
+	    name=$${bench%%:*}; figure=$${bench#*:}; \
+	    $(VVP) -n $(LOGIC_DIR)/$$name.vvp +figures > $(LOGIC_DIR)/$$name.log 2>&1; \
+	    cat $(LOGIC_DIR)/$$name.log; \
+	    grep -Eq "^$$figure = [0-9]+$$" $(LOGIC_DIR)/$$name.log \
+	        || { echo "$$name printed no $$figure"; exit 1; }; \
+	done
+
+logic-compile:
+	$(call compile_bench,taucal_tb,model/taucal_osc.sv tb/taucal_tb.sv)
+	$(call compile_bench,taucal_reset_tb,tb/taucal_reset_tb.sv)
+
+# One calibration on the periods of PERIODS (lines "code period_ns")
+logic-search:
+	$(call compile_bench,taucal_search_tb,tb/taucal_search_tb.sv)
+	$(VVP) -n $(LOGIC_DIR)/taucal_search_tb.vvp +periods=$(PERIODS)
+
+# The logic with its clock gate through the stock OpenROAD flow, in build/flow
+flow:
+	bash flow/taucal_flow.sh
+
 # ------------------------------------------------------------------ checks
 
 unit:
@@ -104,7 +175,7 @@ plots: gds
 RUN ?= commit $(shell git rev-parse --short HEAD 2>/dev/null)
 
 tables:
-	$(TCLSH) tcl/datasheet_tables.tcl -label "$(RUN)" -out doc/characteristics.rst build/signoff
+	$(TCLSH) tcl/datasheet_tables.tcl -label "$(RUN)" -out doc/characteristics.rst -readme README.md build/signoff
 	$(TCLSH) tcl/datasheet_model.tcl -label "$(RUN)" -signoff build/signoff/frontend \
 	    -record build/rec/model_long -out doc/model_tables.rst
 
@@ -115,7 +186,8 @@ tables:
 # configuration is also part of `make signoff`; its target here prints the
 # table of its figures.
 
-records: operating-points sweep-photocurrent powerup sweep-iref noise-budget sweep-pulse monte-carlo model-long
+records: operating-points sweep-photocurrent powerup sweep-iref noise-budget sweep-pulse monte-carlo model-long \
+         conditions overload
 
 operating-points:
 	$(TCLSH) tcl/records/operating_points.tcl
@@ -137,6 +209,12 @@ sweep-pulse: gds
 
 monte-carlo: gds
 	$(TCLSH) tcl/records/monte_carlo.tcl $(SAMPLES)
+
+conditions:
+	$(TCLSH) tcl/records/conditions.tcl
+
+overload:
+	$(TCLSH) tcl/records/overload.tcl
 
 crossings:
 	$(SIGNOFF) run signoff/crossings.toml
