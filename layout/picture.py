@@ -6,7 +6,26 @@
 import os
 import sys
 
+import klayout.db as db
 import klayout.lay as lay
+
+SCALE_UM = 10.0
+METAL1 = (8, 0)
+METAL1_TEXT = (8, 25)
+
+
+# A 10 um bar on Metal1 below the cell, drawn into the picture's copy only
+def add_scale_bar(layout):
+    top = layout.top_cell()
+    box = top.dbbox()
+    length = SCALE_UM
+    height = max(box.height(), box.width()) / 150.0
+    x = box.left
+    y = box.bottom - 4.0 * height
+    bar = db.DBox(x, y - height, x + length, y)
+    top.shapes(layout.layer(*METAL1)).insert(bar)
+    text = db.DText(f"{SCALE_UM:g} um", x + length + height, y - height / 2.0)
+    top.shapes(layout.layer(*METAL1_TEXT)).insert(text)
 
 
 def main():
@@ -17,11 +36,15 @@ def main():
         sys.exit(f"picture.py: no GDS at {gds}")
     properties = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
+    layout = db.Layout()
+    layout.read(gds)
+    add_scale_bar(layout)
+
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
-    view.load_layout(gds, True)
+    view.show_layout(layout, True)
     view.load_layer_props(properties)
     view.max_hier()
     view.zoom_fit()

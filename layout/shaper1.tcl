@@ -4,13 +4,14 @@
 # Run from the project root in Magic batch mode. Coordinates are in um, with
 # the slice's axis of symmetry at x = 0: the p half (xp, outp, sa1) lies left,
 # the n half right. Each row has its metal2 tracks below (sources, drains) and
-# above (gates); metal3 spines at mirrored x join the rows. The stage is two
-# such slices side by side, joined at their ports only.
+# above (gates); metal3 spines at mirrored x join the rows. A substrate ring
+# encloses every row. The stage is two such slices side by side, joined at
+# their ports only.
 
 set mos_keys {viasrc 0 viadrn 0 viagate 0 botc 0 conn_gates 1 doports 0}
 set pitch    0.6
-set tie_x    10.8
-set edge_x   11.4
+set tie_x    12.2
+set edge_x   12.8
 
 # ------------------------------------------------------------------------------
 # Drawing helpers
@@ -39,9 +40,9 @@ proc label_port {name layer x y} {
 # Device cells
 # ------------------------------------------------------------------------------
 
-proc mos_cell {name w l nf} {
+proc mos_cell {name w l nf {type nmos}} {
     load $name
-    sg13g2::sg13_lv_nmos_draw [dict merge [sg13g2::sg13_lv_nmos_defaults] $::mos_keys \
+    sg13g2::sg13_lv_${type}_draw [dict merge [sg13g2::sg13_lv_${type}_defaults] $::mos_keys \
         [list w $w l $l nf $nf]]
     set ::device($name) [list $w $l $nf]
 }
@@ -51,16 +52,31 @@ proc rppd_cell {name l} {
     sg13g2::rppd_draw [dict merge [sg13g2::rppd_defaults] [list w 2 l $l bar 0 doports 0]]
 }
 
-mos_cell sh1_input    6    0.15 2
-mos_cell sh1_feedback 2.9  0.15 1
-mos_cell sh1_tail_a   8    1    5
-mos_cell sh1_tail_b   8    1    10
-mos_cell sh1_tail_f   8    1    3
-mos_cell sh1_cap_1    9.2  1    2
-mos_cell sh1_cap_2    6.2  1    2
-rppd_cell sh1_rdegen  2
-rppd_cell sh1_rload_1 4.8
-rppd_cell sh1_rload_2 6.7
+mos_cell  sh1_input    6      0.15  2
+mos_cell  sh1_feedback 2.9    0.15  1
+mos_cell  sh1_tail_a   8      1     10
+mos_cell  sh1_tail_b   8      1     10
+mos_cell  sh1_tail_f   8      1     3
+mos_cell  sh1_tail_d   8      1     1
+mos_cell  sh1_fix_x    5.395  1     2
+mos_cell  sh1_fix_out  3.39   1     2
+rppd_cell sh1_rdegen   2
+rppd_cell sh1_rload_1  4.8
+rppd_cell sh1_rload_2  6.7
+
+# trim_cap's finger widths wu, wsw and wp at the nodes x and out
+array set unit_width   {x 0.41 out 0.30}
+array set switch_width {x 7.84 out 5.76}
+array set pullup_width {x 1.64 out 1.2}
+foreach bank {x out} {
+    foreach nf {8 4 2 1} {
+        mos_cell sh1_${bank}_cap$nf $unit_width($bank) 1 $nf
+    }
+    foreach nf {16 8 4 2 1} {
+        mos_cell sh1_${bank}_sw$nf $switch_width($bank) 0.13 $nf
+        mos_cell sh1_${bank}_pu$nf $pullup_width($bank) 0.13 $nf pmos
+    }
+}
 
 load shaper1_slice
 
@@ -71,8 +87,12 @@ load shaper1_slice
 # when the p and n nets share one y (split tracks, left and right halves).
 
 set cursor 0.0
+set ring_ys {}
 
 proc group {net} {
+    if {[regexp {^(x|out)[pn]_c([0-4])$} $net -> node bit]} {
+        return ${node}_c$bit
+    }
     switch -- $net {
         xp - xn     { return x }
         outp - outn { return out }
@@ -111,21 +131,44 @@ proc hit {row net x} {
     lappend ::hits($row,$net) $x
 }
 
+# A shield slot is a vss track across the slice, held by the edge spines.
+set shield_ys {}
+proc shield {row slot} {
+    set y [track_y $row $slot]
+    rect metal2 [expr {-$::edge_x - 0.15}] [expr {$y - 0.15}] [expr {$::edge_x + 0.15}] [expr {$y + 0.15}]
+    lappend ::shield_ys [list "" $y]
+}
+
 # Strip i of a finger array sits at (i - nf/2) pitches from the centre; the
 # generator draws strips from -w/2 - 0.025 to w/2 - 0.165 and the joined
-# gate pad from w/2 + 0.045 to w/2 + 0.205 about its origin.
-proc place_mos {cell x y row nets gate} {
+# gate pad from w/2 + 0.045 to w/2 + 0.205 about its origin. A flipped cell
+# (180 degrees) has its gate pad below and its strips' tracks above. A net
+# listed in direct() runs straight to that rail on metal1, without a track.
+proc place_mos {cell x y row nets gate {flip 0}} {
     lassign $::device($cell) w l nf
-    getcell $cell child 0 0 parent [um $x] [um $y]
+    if {$flip} {
+        getcell $cell 180 child 0 0 parent [um $x] [um $y]
+        set side -1
+    } else {
+        getcell $cell child 0 0 parent [um $x] [um $y]
+        set side 1
+    }
+    set strip_end [expr {$y - $side * $w / 2.0}]
+    set pad_edge  [expr {$y + $side * ($w / 2.0 + 0.045)}]
     set gate_pitch [expr {$l + 0.38}]
     set i 0
     foreach net $nets {
         set xs [expr {$x + ($i - $nf / 2.0) * $gate_pitch}]
+        incr i
+        if {[info exists ::direct($row,$net)]} {
+            set rail $::direct($row,$net)
+            rect metal1 [expr {$xs - 0.13}] [expr {$rail - $side * 0.13}] [expr {$xs + 0.13}] $strip_end
+            continue
+        }
         set ty [track_y $row $net]
-        rect metal1 [expr {$xs - 0.13}] [expr {$ty - 0.15}] [expr {$xs + 0.13}] [expr {$y - $w / 2.0}]
+        rect metal1 [expr {$xs - 0.13}] [expr {$ty - $side * 0.15}] [expr {$xs + 0.13}] $strip_end
         lappend ::vias1 $xs $ty
         hit $row $net $xs
-        incr i
     }
     if {$gate eq "vss"} {
         # dummy: gate pad tied to its vss strip
@@ -133,25 +176,46 @@ proc place_mos {cell x y row nets gate} {
         rect metal1 [expr {$xs - 0.13}] [expr {$y + $w / 2.0 - 0.2}] [expr {$xs + 0.13}] [expr {$y + $w / 2.0 + 0.205}]
     } else {
         set ty [track_y $row $gate]
-        rect metal1 [expr {$x - 0.15}] [expr {$y + $w / 2.0 + 0.045}] [expr {$x + 0.15}] [expr {$ty + 0.15}]
+        rect metal1 [expr {$x - 0.15}] $pad_edge [expr {$x + 0.15}] [expr {$ty + $side * 0.15}]
         lappend ::vias1 $x $ty
         hit $row $gate $x
     }
 }
 
-# Substrate tie: psd 0.07 around the contact, metal1 0.05 beyond it
-proc tie {x y1 y2 row} {
-    rect psd    [expr {$x - 0.15}] [expr {$y1 - 0.07}] [expr {$x + 0.15}] [expr {$y2 + 0.07}]
-    set ty [track_y $row vss]
-    rect metal1 [expr {$x - 0.15}] [expr {$ty - 0.15}] [expr {$x + 0.15}] [expr {$y2 + 0.05}]
-    rect psc    [expr {$x - 0.08}] $y1 [expr {$x + 0.08}] $y2
-    lappend ::vias1 $x $ty
-    hit $row vss $x
+# Mirror image of a left-half placement on the right half, p nets made n
+proc mirror_net {net} {
+    return [string map {xp xn outp outn sa1 sa2} $net]
 }
 
-proc both_ties {y1 y2 row} {
-    tie [expr {-$::tie_x}] $y1 $y2 $row
-    tie $::tie_x $y1 $y2 $row
+proc place_pair {cell x y row nets gate {flip 0}} {
+    place_mos $cell [expr {-$x}] $y $row $nets $gate $flip
+    set mirrored {}
+    foreach net [lreverse $nets] { lappend mirrored [mirror_net $net] }
+    place_mos $cell $x $y $row $mirrored [mirror_net $gate] $flip
+}
+
+# Substrate ring: a ptap strip across the slice at every row boundary, and
+# two upright strips at +-tie_x drawn once all rows are placed. The psd runs
+# 0.07 um around the contact and metal1 0.05 um beyond it. The strip's
+# contact stops short of the upright ones, since Magic refuses an L-shaped
+# contact.
+proc ring {} {
+    set y [expr {$::cursor + 0.4}]
+    rect psd    [expr {-$::tie_x - 0.15}] [expr {$y - 0.15}] [expr {$::tie_x + 0.15}] [expr {$y + 0.15}]
+    rect psc    [expr {-$::tie_x + 0.4}]  [expr {$y - 0.08}] [expr {$::tie_x - 0.4}]  [expr {$y + 0.08}]
+    rect metal1 [expr {-$::tie_x - 0.13}] [expr {$y - 0.13}] [expr {$::tie_x + 0.13}] [expr {$y + 0.13}]
+    lappend ::ring_ys $y
+    set ::cursor [expr {$::cursor + 0.8}]
+    return $y
+}
+
+# vss track of a row landed on both upright ring strips
+proc ring_ties {row} {
+    set ty [track_y $row vss]
+    foreach x [list [expr {-$::tie_x}] $::tie_x] {
+        lappend ::vias1 $x $ty
+        hit $row vss $x
+    }
 }
 
 proc spine {net x points} {
@@ -182,33 +246,48 @@ proc pair {net_p net_n x points} {
 # half of a row uses the same cells with source and drain strips exchanged, so
 # that every drain faces the axis the same way as its mirror image.
 
-# feedback tail
 set tail_half [expr {[lindex $device(sh1_tail_f) 0] / 2.0}]
+ring
+
+# feedback tail
 set bottom [tracks_below r0 {sf vss}]
 set y0 [expr {$bottom + $tail_half + 0.275}]
 tracks_above r0 {vbn} [expr {$y0 + $tail_half + 0.275}]
 place_mos sh1_tail_f 0 $y0 r0 {vss sf vss sf} vbn
-both_ties [expr {$y0 - $tail_half}] [expr {$y0 + $tail_half - 0.2}] r0
+ring_ties r0
+ring
 
 # forward tail
 set bottom [tracks_below r1 {sb vss}]
 set y1 [expr {$bottom + $tail_half + 0.275}]
 tracks_above r1 {vbn} [expr {$y1 + $tail_half + 0.275}]
 place_mos sh1_tail_b 0 $y1 r1 {vss sb vss sb vss sb vss sb vss sb vss} vbn
-both_ties [expr {$y1 - $tail_half}] [expr {$y1 + $tail_half - 0.2}] r1
+ring_ties r1
+ring
 
-# input tails and degeneration
-set bottom [tracks_below r2 {sa vss}]
+# Input tails, interleaved sa1 sa2 sa2 sa1 sa1 sa2 sa2 sa1 sa1 sa2 on shared
+# vss strips between dummies. Five fingers each cannot share one centroid on
+# a line; each tail is the other's mirror image, and the two centroids lie a
+# fifth of a finger pitch (0.28 um) apart.
+set bottom [tracks_below r2 {sa1 sa2 vss}]
 set y2 [expr {$bottom + $tail_half + 0.275}]
 tracks_above r2 {vbn} [expr {$y2 + $tail_half + 0.275}]
-place_mos sh1_tail_a -6.34 $y2 r2 {vss sa1 vss sa1 vss sa1} vbn
-place_mos sh1_tail_a  6.34 $y2 r2 {sa2 vss sa2 vss sa2 vss} vbn
-getcell sh1_rdegen 90 child 0 0 parent [um 0] [um $y2]
-set ty [track_y r2 vss]
-rect metal1 -0.15 [expr {$y2 - 1.5}] 0.15 [expr {$ty - 0.15}]
+place_mos sh1_tail_a 0 $y2 r2 {sa1 vss sa2 vss sa1 vss sa2 vss sa1 vss sa2} vbn
+place_pair sh1_tail_d 8.19 $y2 r2 {vss vss} vss
+ring_ties r2
+ring
+
+# degeneration
+set bottom [tracks_below rd {vss}]
+set y_degen [expr {$bottom + 1.9}]
+getcell sh1_rdegen 90 child 0 0 parent [um 0] [um $y_degen]
+set ty [track_y rd vss]
+rect metal1 -0.15 [expr {$y_degen - 1.5}] 0.15 [expr {$ty - 0.15}]
 lappend vias1 0 $ty
-hit r2 vss 0
-both_ties [expr {$y2 - $tail_half}] [expr {$y2 + $tail_half - 0.2}] r2
+hit rd vss 0
+ring_ties rd
+set cursor [expr {$y_degen + 2.1}]
+ring
 
 # input pair
 set bottom [tracks_below r3 {sa1 xn xp sa2 vss}]
@@ -224,10 +303,16 @@ foreach {x nets gate} {
 } {
     place_mos sh1_input $x $y3 r3 $nets $gate
 }
-both_ties [expr {$y3 - 3.0}] [expr {$y3 + 2.8}] r3
+ring_ties r3
+# The inn track is the outer one; a wider gap to the ring keeps the two
+# inputs' capacitance to vss within 0.3 fF.
+set cursor [expr {$cursor + 1.2}]
+ring
 
 # forward pair
-set bottom [tracks_below r4 {outp outn sb vss}]
+# sb next to the devices, so that outp and outn each have one quiet
+# neighbour track here: their extracted totals agree within 0.5 fF
+set bottom [tracks_below r4 {sb outp outn vss}]
 set y4 [expr {$bottom + 3.275}]
 tracks_above r4 {xn xp} [expr {$y4 + 3.275}]
 foreach {x nets gate} {
@@ -240,7 +325,8 @@ foreach {x nets gate} {
 } {
     place_mos sh1_input $x $y4 r4 $nets $gate
 }
-both_ties [expr {$y4 - 3.0}] [expr {$y4 + 2.8}] r4
+ring_ties r4
+ring
 
 # feedback pair
 set bottom [tracks_below r5 {xp xn sf vss}]
@@ -256,21 +342,135 @@ foreach {x nets gate} {
 } {
     place_mos sh1_feedback $x $y5 r5 $nets $gate
 }
-both_ties [expr {$y5 - 1.4}] [expr {$y5 + 1.25}] r5
+ring_ties r5
+ring
 
-# shaping capacitors, bottoms aligned
+# fixed parts of the shaping capacitors, bottoms aligned
 set bottom [tracks_below r6 {vss}]
-tracks_above r6 {x out} [expr {$bottom + 10.55}]
+set tallest [lindex $device(sh1_fix_x) 0]
+tracks_above r6 {x out} [expr {$bottom + $tallest + 0.5}]
 foreach {x cell gate} {
-    -6.0 sh1_cap_2 outp
-    -2.2 sh1_cap_1 xp
-     2.2 sh1_cap_1 xn
-     6.0 sh1_cap_2 outn
+    2.2 sh1_fix_x   xp
+    6.0 sh1_fix_out outp
 } {
     set w [lindex $device($cell) 0]
-    place_mos $cell $x [expr {$bottom + $w / 2.0 + 0.275}] r6 {vss vss vss} $gate
+    place_pair $cell $x [expr {$bottom + $w / 2.0 + 0.275}] r6 {vss vss vss} $gate
 }
-both_ties [expr {$bottom + 0.3}] [expr {$bottom + 6.9}] r6
+ring_ties r6
+ring
+
+# ------------------------------------------------------------------------------
+# Trim banks
+# ------------------------------------------------------------------------------
+# The binary parts of each node sit in four capacitor rows next to the fixed
+# parts, so that the node spines grow by these rows only; gates are on a node
+# track shared by a row and the flipped row above it. The switches sit above
+# the loads in two groups a node, each an nmos row, the trim tracks and a
+# flipped pmos row in an n-well closed by its ntap. Part k of a node joins
+# its rows on a metal3 link of its own, which crosses the loads.
+
+array set link_x {
+    x   {4.4 5.0 5.6 6.2 7.8}
+    out {8.4 9.0 9.6 10.2 10.8}
+}
+array set trim_x {0 -1.6 1 -0.8 2 0.0 3 0.8 4 1.6}
+set vdd_x 11.4
+
+# Finger nets of a part, outer strip first, for the left half
+proc part_nets {net rail nf} {
+    if {$nf == 1} { return [list $rail $net] }
+    set nets {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend nets [expr {$i % 2 ? $net : $rail}]
+    }
+    return $nets
+}
+
+proc repeat {net count} { return [lrepeat [expr {$count + 1}] $net] }
+
+# Two capacitor rows on one node track. A part is {bit nf x}.
+proc cap_pair {bank row_low row_high parts_low parts_high slots_low slots_high} {
+    set w $::unit_width($bank)
+    set bottom [tracks_below $row_low $slots_low]
+    set y_low  [expr {$bottom + $w / 2.0 + 0.275}]
+    set y_node [expr {$y_low + $w / 2.0 + 0.655}]
+    set y_high [expr {$y_node + 0.655 + $w / 2.0}]
+    set ::track($row_low,$bank)  $y_node
+    set ::track($row_high,$bank) $y_node
+    set i 0
+    foreach slot $slots_high {
+        set ::track($row_high,$slot) [expr {$y_high + $w / 2.0 + 0.525 + $i * $::pitch}]
+        incr i
+    }
+    set ::cursor [expr {$y_high + $w / 2.0 + 0.525 + ($i - 1) * $::pitch + 0.15}]
+    foreach {row y parts flip} [list $row_low $y_low $parts_low 0 $row_high $y_high $parts_high 1] {
+        foreach part $parts {
+            lassign $part bit nf x
+            place_pair sh1_${bank}_cap$nf $x $y $row [repeat ${bank}p_c$bit $nf] ${bank}p $flip
+        }
+    }
+}
+
+# Switch group: nmos switches, trim tracks, pmos pull-ups and the ntap
+proc switch_group {bank row_n row_p parts ring_y} {
+    set wn $::switch_width($bank)
+    set wp $::pullup_width($bank)
+    set slots {}
+    set trims {}
+    foreach part $parts {
+        lappend slots ${bank}_c[lindex $part 0]
+        lappend trims trim[lindex $part 0]
+    }
+    set bottom [tracks_below $row_n $slots]
+    set y_n [expr {$bottom + $wn / 2.0 + 0.275}]
+    set i 0
+    foreach trim $trims {
+        set y [expr {$y_n + $wn / 2.0 + 0.655 + $i * $::pitch}]
+        set ::track($row_n,$trim) $y
+        set ::track($row_p,$trim) $y
+        hit $row_n $trim [expr {-$::edge_x + 0.25}]
+        hit $row_n $trim [expr {$::edge_x - 0.25}]
+        incr i
+    }
+    set y_p [expr {$y + 0.655 + $wp / 2.0}]
+    set i 0
+    foreach slot $slots {
+        set y [expr {$y_p + $wp / 2.0 + 0.525 + $i * $::pitch}]
+        set ::track($row_p,$slot) $y
+        incr i
+    }
+    set y_tap [expr {$y + 0.95}]
+    set ::direct($row_n,vss) $ring_y
+    set ::direct($row_p,vdd) $y_tap
+    set ::track($row_p,vdd) $y_tap
+
+    foreach part $parts {
+        lassign $part bit nf x
+        place_pair sh1_${bank}_sw$nf $x $y_n $row_n [part_nets ${bank}p_c$bit vss $nf] trim$bit
+        place_pair sh1_${bank}_pu$nf $x $y_p $row_p [part_nets ${bank}p_c$bit vdd $nf] trim$bit 1
+    }
+
+    # well and its tap, kept 0.5 um inside the ring
+    set well_x [expr {$::tie_x - 0.65}]
+    rect nwell  [expr {-$well_x}] [expr {$y_p - $wp / 2.0 - 0.35}] $well_x [expr {$y_tap + 0.85}]
+    set tap_x [expr {$::tie_x - 1.0}]
+    rect nsd    [expr {-$tap_x}] [expr {$y_tap - 0.5}] $tap_x [expr {$y_tap + 0.5}]
+    rect nsc    [expr {-$tap_x + 0.07}] [expr {$y_tap - 0.08}] [expr {$tap_x - 0.07}] [expr {$y_tap + 0.08}]
+    rect metal1 [expr {-$tap_x + 0.02}] [expr {$y_tap - 0.18}] [expr {$tap_x - 0.02}] [expr {$y_tap + 0.18}]
+    foreach x {-9.0 -5.0 -1.0 1.0 5.0 9.0} {
+        lappend ::vias1 $x $y_tap
+        hit $row_p vdd $x
+    }
+    set ::cursor [expr {$y_tap + 1.0}]
+}
+
+foreach bank {x out} {
+    cap_pair $bank ${bank}A ${bank}B {{4 8 5.92}} {{4 8 5.92}} [list ${bank}_c4] [list ${bank}_c4]
+    ring
+    cap_pair $bank ${bank}C ${bank}D {{3 8 5.92}} {{2 4 3.16} {1 2 7.9} {0 1 10.57}} \
+        [list ${bank}_c3] [list ${bank}_c2 ${bank}_c1 ${bank}_c0]
+    ring
+}
 
 # loads, bottom heads aligned; each ring is tied to the vss track below
 set bottom [tracks_below r7 {vss}]
@@ -284,8 +484,41 @@ foreach {x cell l} {-7.0 sh1_rload_2 6.7  -2.8 sh1_rload_1 4.8  2.8 sh1_rload_1 
     set top [expr {$head + $l + 0.48}]
     rect metal2 [expr {$x - 0.3}] $top [expr {$x + 0.3}] [expr {$head + 8.9}]
 }
+ring_ties r7
 set vdd_y [expr {$head + 8.6}]
-rect metal2 -7.3 [expr {$vdd_y - 0.3}] 7.3 [expr {$vdd_y + 0.3}]
+rect metal2 [expr {-$edge_x}] [expr {$vdd_y - 0.3}] $edge_x [expr {$vdd_y + 0.3}]
+set cursor [expr {$head + 8.95}]
+set ring_y [ring]
+
+foreach bank {x out} {
+    switch_group $bank ${bank}G1n ${bank}G1p {{4 16 4.48}} $ring_y
+    set ring_y [ring]
+    switch_group $bank ${bank}G2n ${bank}G2p {{3 8 2.44} {2 4 6.1} {1 2 8.23} {0 1 9.595}} $ring_y
+    set ring_y [ring]
+}
+
+foreach bank {x out} {
+    set xs $link_x($bank)
+    pair ${bank}p_c4 ${bank}n_c4 [lindex $xs 4] [list ${bank}A ${bank}B ${bank}G1n ${bank}G1p]
+    pair ${bank}p_c3 ${bank}n_c3 [lindex $xs 3] [list ${bank}C ${bank}G2n ${bank}G2p]
+    foreach bit {2 1 0} {
+        pair ${bank}p_c$bit ${bank}n_c$bit [lindex $xs $bit] [list ${bank}D ${bank}G2n ${bank}G2p]
+    }
+}
+
+foreach bit {0 1 2 3 4} {
+    set group [expr {$bit == 4 ? "G1" : "G2"}]
+    spine trim$bit $trim_x($bit) [list x${group}n out${group}n]
+}
+
+# upright ring strips
+foreach x [list [expr {-$tie_x}] $tie_x] {
+    set low  [lindex $ring_ys 0]
+    set high [lindex $ring_ys end]
+    rect psd    [expr {$x - 0.15}] [expr {$low - 0.15}] [expr {$x + 0.15}] [expr {$high + 0.15}]
+    rect psc    [expr {$x - 0.08}] $low                 [expr {$x + 0.08}] $high
+    rect metal1 [expr {$x - 0.13}] [expr {$low - 0.13}] [expr {$x + 0.13}] [expr {$high + 0.13}]
+}
 
 # ------------------------------------------------------------------------------
 # Spines
@@ -294,18 +527,22 @@ rect metal2 -7.3 [expr {$vdd_y - 0.3}] 7.3 [expr {$vdd_y + 0.3}]
 pair sf  sf  0.3  {{r0} {r5}}
 pair sb  sb  2.0  {{r1} {r4}}
 pair vbn vbn 4.4  {{r0} {r1} {r2}}
-pair vss vss $edge_x {{r0} {r1} {r2} {r3} {r4} {r5} {r6} {r7}}
-pair sa1 sa2 1.24 [list {r2} [list "" $y2] {r3}]
-pair xp  xn  2.8  [list {r3} {r4} {r5} {r6} [list "" $head]]
-pair outp outn 3.6 {{r4} {r5} {r6}}
+pair vss vss $edge_x [concat {{r0} {r1} {r2} {rd} {r3} {r4} {r5} {r6} {r7}} $shield_ys]
+pair sa1 sa2 1.24 [list {r2} [list "" $y_degen] {r3}]
+pair xp  xn  2.8  [list {r3} {r4} {r5} {r6} {xA} {xC} [list "" $head]]
+pair outp outn 3.6 {{r4} {r5} {r6} {outA} {outC}}
+pair vdd vdd $vdd_x [list {xG1p} {xG2p} {outG1p} {outG2p} [list "" $vdd_y]]
 
-# output spines jog at the head height to the outer loads
+# Output spines run on to the head height and jog there on metal4 to the
+# outer loads, so that the part links can cross the jog on metal3.
 foreach side {-1 1} {
-    rect metal3 [expr {$side * 3.45}] [expr {$head - 0.15}] [expr {$side * 7.15}] [expr {$head + 0.15}]
+    rect metal3 [expr {$side * 3.45}] [track_y outC outp] [expr {$side * 3.75}] $head
+    via via3 metal3 metal4 [expr {$side * 3.6}] $head
+    via via3 metal3 metal4 [expr {$side * 7.0}] $head
+    rect metal3 [expr {$side * 6.85}] [expr {$head - 0.25}] [expr {$side * 7.15}] [expr {$head + 0.25}]
+    rect metal4 [expr {$side * 3.45}] [expr {$head - 0.15}] [expr {$side * 7.15}] [expr {$head + 0.15}]
     lappend vias2 [expr {$side * 7.0}] $head
 }
-rect metal3 -3.75 [track_y r6 outp] -3.45 $head
-rect metal3  3.45 [track_y r6 outn]  3.75 $head
 
 # ------------------------------------------------------------------------------
 # Track metal
@@ -353,9 +590,10 @@ label_port vss  metal3 [expr {-$edge_x}] [track_y r3 vss]
 # Two slices and their joins
 # ------------------------------------------------------------------------------
 # The slice centres lie at +-edge_x, so the inner vss spines coincide on the
-# axis. Each port track is carried across the gap at its own height: inputs,
-# bias and vdd on metal2, which no other net uses there, and the outputs on
-# metal4 above the spines.
+# axis, and the trim tracks and vdd rail, which run to the slice edges, abut.
+# Each port track is carried across the gap at its own height: inputs and
+# bias on metal2, which no other net uses there, and the outputs on metal4
+# above the spines.
 
 load shaper1
 set slice_x $edge_x
@@ -384,7 +622,6 @@ proc bridge {row net} {
 bridge r3 inp
 bridge r3 inn
 bridge r0 vbn
-rect metal2 [expr {-$slice_x + 7.3}] [expr {$vdd_y - 0.3}] [expr {$slice_x - 7.3}] [expr {$vdd_y + 0.3}]
 
 foreach {net dx} {outp -3.6 outn 3.6} {
     set y [track_y r5 $net]
@@ -405,6 +642,10 @@ label_port inn  metal2 0.0 [track_y r3 inn]
 label_port outp metal4 [expr {-$slice_x - 3.6}] [track_y r5 outp]
 label_port outn metal4 [expr {$slice_x + 3.6}] [track_y r5 outn]
 label_port vbn  metal2 0.0 [track_y r0 vbn]
+foreach bit {0 1 2 3 4} {
+    set group [expr {$bit == 4 ? "G1" : "G2"}]
+    label_port trim$bit metal2 0.0 [track_y x${group}n trim$bit]
+}
 label_port vdd  metal2 0.0 $vdd_y
 label_port vss  metal3 0.0 [track_y r3 vss]
 

@@ -188,14 +188,19 @@ eye against the sampling offset; the datasheet gives the penalty curve.
 
 ## 5. Layout
 
-rgc_pair (82.5 × 98.5 um, 8122 um²) and shaper1 (46.1 × 84.6 um, 3900 um²)
+rgc_pair (82.5 × 98.5 um, 8122 um²) and shaper1 (51.7 × 182.7 um, 9451 um²)
 are drawn by Magic Tcl scripts in layout/ from the kit's device generators,
 followed by a KLayout pass that adds the resistor marks Magic leaves out.
 The two RGC arms share interleaved rows (M1, M2 and the sinks dummy s r r s
 dummy, RD and RB in one common-centroid row) with mirrored wiring, and
 shaper1 is two identical slices side by side, joined at their ports, whose
 pairs are drawn A B B A with dummies, symmetric about each slice's axis.
-The drawn cells are shown in the figures below.
+The input tails of a slice share one interleaved row between dummies. Each
+slice carries its four trim banks: the binary capacitor parts sit next to
+the fixed parts below the loads, and the switches and pull-ups, with their
+n-wells, above the loads, where the trim ports enter. A substrate ring
+encloses every row. The drawn cells are shown in the figures below, each
+with a 10 um scale bar.
 
 ![rgc_pair layout](doc/rgc_pair_layout.png)
 
