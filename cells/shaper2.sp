@@ -42,8 +42,8 @@ XR2n   vdd  outn   vss  rppd w=4u l=6.7u b=0
 * node.
 XC1p   xp   trim0 trim1 trim2 trim3 trim4 vdd vss trim_cap wfix=20.0u nfix=4 wu=0.79u wsw=15.2u wp=3.16u
 XC1n   xn   trim0 trim1 trim2 trim3 trim4 vdd vss trim_cap wfix=20.0u nfix=4 wu=0.79u wsw=15.2u wp=3.16u
-XC2p   outp trim0 trim1 trim2 trim3 trim4 vdd vss trim_cap wfix=15.455u nfix=4 wu=0.655u wsw=12.56u wp=2.62u
-XC2n   outn trim0 trim1 trim2 trim3 trim4 vdd vss trim_cap wfix=15.455u nfix=4 wu=0.655u wsw=12.56u wp=2.62u
+XC2p   outp trim0 trim1 trim2 trim3 trim4 vdd vss trim_cap wfix=15.46u nfix=4 wu=0.655u wsw=12.56u wp=2.62u
+XC2n   outn trim0 trim1 trim2 trim3 trim4 vdd vss trim_cap wfix=15.46u nfix=4 wu=0.655u wsw=12.56u wp=2.62u
 
 Cw_xp   xp   vss 6f
 Cw_xn   xn   vss 6f
