@@ -66,8 +66,9 @@ echo "buffer_sink_mv = $&buffer_sink_mv"
 echo "injection_mv = $&injection_mv"
 echo "sense_mv = $&sense_mv"
 
-* gate overdrive of the smallest-margin shaping capacitor, shaper1's output
-let cap_overdrive_mv = 1e3 * (@n.xfe.xsh1.xa.xc2p.nsg13_lv_nmos[vgs] - @n.xfe.xsh1.xa.xc2p.nsg13_lv_nmos[vth])
+* gate overdrive of the smallest-margin shaping capacitor, the fixed part of
+* shaper1's output bank
+let cap_overdrive_mv = 1e3 * (@n.xfe.xsh1.xa.xc2p.xcf.nsg13_lv_nmos[vgs] - @n.xfe.xsh1.xa.xc2p.xcf.nsg13_lv_nmos[vth])
 echo "cap_overdrive_mv = $&cap_overdrive_mv"
 .endc
 .end

@@ -4,7 +4,7 @@
 
 .subckt gain inp inn outp outn vbn trim0 trim1 trim2 trim3 trim4 vdd vss
 
-* first pair, 0.325 mA a side, gain 1.3 with a 0.11 V load drop
+* first pair, 0.325 mA a side, gain 1.3 with a 0.12 V load drop
 XM1    mn   inp  t1   vss sg13_lv_nmos w=32u l=0.15u ng=8
 XM2    mp   inn  t1   vss sg13_lv_nmos w=32u l=0.15u ng=8
 XMt1   t1   vbn  vss  vss sg13_lv_nmos w=104u l=1u   ng=13

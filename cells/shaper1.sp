@@ -3,8 +3,9 @@
 * ------------------------------------------------------------------------------
 * Two RC-loaded pairs in a loop closed by a feedback pair. With equal node time
 * constants tau the pair sits at w0 = sqrt(1 + L0)/tau and Q = sqrt(1 + L0)/2,
-* where L0 = gmF*R1 * gmB*R2, so w0 follows R*C of the loads and Q only the
-* gm*R products, which the bias law (inverse to the rppd sheet) holds.
+* where L0 = gmF*R1 * gmB*R2. The bias current does not follow the rppd sheet,
+* so the gm*R products, and with them Q, rise with R, and w0 moves less with
+* the sheet than R*C does.
 
 * Two identical slices share inputs, outputs and bias, which halves the noise
 * power of the stage against one slice at the same gain, w0 and Q. Their inner

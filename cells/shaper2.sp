@@ -3,11 +3,12 @@
 * ------------------------------------------------------------------------------
 * Two RC-loaded pairs in a loop closed by a feedback pair. With equal node time
 * constants tau the pair sits at w0 = sqrt(1 + L0)/tau and Q = sqrt(1 + L0)/2,
-* where L0 = gmF*R1 * gmB*R2, so w0 follows R*C of the loads and Q only the
-* gm*R products, which the bias law (inverse to the rppd sheet) holds.
-* Every pair carries 0.5 mA a side at the current density of a 0.25 mA stage
-* and every load half that stage's value, which keeps gain, w0 and Q and
-* halves the noise power referred to the input.
+* where L0 = gmF*R1 * gmB*R2. The bias current does not follow the rppd sheet,
+* so the gm*R products, and with them Q, rise with R, and w0 moves less with
+* the sheet than R*C does.
+* Every pair carries twice the current of the matching pair in a shaper1 slice,
+* at the same current density, and every load is half that slice's value. This
+* keeps gain, w0 and Q and halves the input-referred noise power of one slice.
 
 .subckt shaper2 inp inn outp outn vbn trim0 trim1 trim2 trim3 trim4 vdd vss
 

@@ -5,31 +5,32 @@ Skova-Shaper design notes
 1. Operating points
 ===================
 
-The levels below come from `make operating-points` on commit d6ad26f: one
-operating-point run of the whole front end on its schematics (dark
-photodiode, Cpd 0.3 pF, the reference law of benches/fixture.sp) at each
-locked corner, outside CI. Margins are V_DS minus the model's saturation
-voltage (vdss) of the named device.
+The levels below come from `make operating-points` on the commit of the
+merge: one operating-point run of the whole front end on its schematics (dark
+photodiode, Cpd 0.3 pF, the reference law of benches/fixture.sp, trim code
+16) at each locked corner, outside CI. Margins are V_DS minus the model's
+saturation voltage (vdss) of the named device, and the shaping capacitor's
+overdrive is that of the fixed part of its trim bank.
 
 ======================================  =====  ======  =======  =======
 Node or margin                          tt     ss_hot  ss_cold  ff_cold
 ======================================  =====  ======  =======  =======
 RGC input in (V)                        0.427  0.359   0.336    0.491
-RGC output sig (V)                      0.978  0.881   0.933    1.074
-shaper1 node xp (V)                     0.986  0.895   0.946    1.078
+RGC output sig (V)                      0.980  0.884   0.935    1.076
+shaper1 node xp (V)                     0.986  0.894   0.946    1.078
 gain output gp (V)                      1.081  1.002   1.031    1.159
 output common mode (V)                  0.480  0.381   0.373    0.575
-integrator vint (V)                     0.539  0.575   0.624    0.507
+integrator vint (V)                     0.515  0.546   0.594    0.488
 RGC input sink margin (mV)              179    57      141      297
-shaper1 input tail margin (mV)          239    86      174      389
-shaper1 forward tail margin (mV)        246    96      185      391
+shaper1 input tail margin (mV)          241    88      176      390
+shaper1 forward tail margin (mV)        245    96      185      391
 shaper1 feedback tail margin (mV)       205    52      146      355
 shaper2 feedback tail margin (mV)       201    48      143      352
 gain first tail margin (mV)             233    82      170      380
 buffer sink margin (mV)                 284    143     218      420
-injection device margin (mV)            640    505     623      781
-sense device margin (mV)                292    162     186      413
-shaper1 output capacitor VGS - VT (mV)  740    644     616      835
+injection device margin (mV)            660    529     649      798
+sense device margin (mV)                317    191     215      433
+shaper1 output capacitor VGS - VT (mV)  728    631     603      824
 ======================================  =====  ======  =======  =======
 
 Every sink in the signal path is saturated at every corner. The tails of the
@@ -38,13 +39,11 @@ iref_p (section 3.11). The smallest margin, 48 mV, belongs to shaper2's
 feedback tail at ss_hot, where the loads drop the most because the reference
 current does not follow the rppd sheet. The RGC input sink stays on the vbn
 line with 57 mV there. The output common mode lies between 0.373 V (ss_cold)
-and 0.575 V (ff_cold), inside the 0.2 to 0.6 V of the interface. The
-operating-point bench of signoff/records.toml at the six crossings gave
-0.400 V (sf_cold) to 0.593 V (ff 1.26 V 85 C bcs) on commit ac5ac90, before
-the merge with the quieter shapers, which left the gain stage's and the
-buffer's levels unchanged (0.480 V at tt on both). Every shaping capacitor
-is an nmos device at least 0.6 V above threshold, so all of them stay in
-strong inversion.
+and 0.575 V (ff_cold), inside the 0.2 to 0.6 V of the interface. Single runs
+of the same bench at the six crossings, on the same commit, gave 0.400 V
+(sf_cold) to 0.593 V (ff 1.26 V 85 C bcs). The fixed part of every trim
+bank, and every binary part that is switched in, is an nmos device at least
+0.6 V above threshold, so the shaping capacitors stay in strong inversion.
 
 2. Design failures and their fixes
 ==================================
@@ -75,7 +74,7 @@ Pole fit peak search stopped on rounding noise
 RGC booster loop gain of 1.55 on the first cut
   The gain was lost in the coupling capacitors against the gate capacitances
   and in M2's output conductance. C1 0.6 pF, C2 0.39 pF and R_B 2.6 kOhm give
-  3.2 to 3.8.
+  a peak loop gain of 3.0 to 3.4 at the locked corners.
 
 RGC output pole at 2 GHz, not 3 GHz
   M1's C_gd is Miller-multiplied through the booster's output impedance at
@@ -109,8 +108,10 @@ Reference leg with a systematic offset
 Stage pole extraction biased to high frequencies
   The unweighted least-squares fit of 1/H followed the points far above the
   poles. Each point is now weighted by abs(H), so the residual is relative.
-  The extracted poles still ignore the stages' zeros, so the stage poles in
-  the README are approximate.
+  This all-pole fit, used by the ac and shaper1 benches, still ignores the
+  stages' zeros, so their stage poles are approximate. The stage poles in
+  the README come from the model bench, which fits each block as N/D with
+  its zero.
 
 Shaping stages compressed the pulse
   At 40 uA the pulse peak was 16 % below the linear value, which also moved

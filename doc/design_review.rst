@@ -256,8 +256,8 @@ The findings on the landed circuit are listed in the following table.
        photocurrent charges the input far above the kit's limits.
      - minor
      - A pmos clamp (input_clamp) opens above about 0.8 V, with its gate
-       at 0.25 V from a divider on the supply. It stays 0.3 V below
-       threshold in use.
+       at 0.25 V from a divider on the supply. It stays at least 0.16 V
+       below threshold in use (164 nA at ff 1.26 V 85 C bcs).
      - `make powerup` at tt and ss_cold: input at most 0.92 V, settled 5
        to 6 us after the references.
    * - L10

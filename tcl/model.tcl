@@ -58,8 +58,8 @@ proc model::polynomial {coefficients w} {
 }
 
 # H = N / D with D(0) = 1, fitted over [low, high] Hz with s in units of
-# 2 pi GHz. N - H D = H is linear in the coefficients; each pass weights a
-# point by 1 / |H D| of the last pass, so the residual becomes the relative
+# 2 pi GHz. N - H (D - 1) = H is linear in the coefficients. Each pass weights
+# a point by 1 / |H D| of the last pass, so the residual becomes the relative
 # error of H (Sanathanan and Koerner). Returns {N D}, lowest power first.
 proc model::rational {frequencies re im zeros poles low high} {
     variable passes
