@@ -93,6 +93,11 @@ array set column {
     vss   0.0
 }
 
+# rep's column sits 1.1 um inside the mirror image of sig's, farther from
+# the inr column; with the track orders below this keeps the two arms'
+# extracted wiring within 1 fF.
+set column(rep) 8.3
+
 # ---------------------------------------------------------------- mos rows
 
 # Stripe offsets of the generated units, drains first
@@ -115,10 +120,25 @@ proc dummy_gate {x y top} {
     rect metal1 [expr {$x - 0.135}] [expr {$y + $top - 0.05}] [expr {$x + 0.135}] [expr {$y + $top + 0.3}]
 }
 
+# Substrate ring around a row: the tie strips at x1 and x2 are its sides,
+# joined by diffusion strips above the gates and below the devices. The
+# strips carry contacts only at a few points (gaps), on metal1 islands narrow
+# enough to clear the stripes, since a full metal1 strip under the gate
+# tracks added about 0.6 fF to g1 and bg.
+proc ring {x1 x2 y1 y2 gaps} {
+    foreach y [list $y1 $y2] {
+        rect psd [expr {$x1 - 0.15}] [expr {$y - 0.15}] [expr {$x2 + 0.15}] [expr {$y + 0.15}]
+        foreach x $gaps {
+            rect metal1 [expr {$x - 0.08}] [expr {$y - 0.3}] [expr {$x + 0.08}] [expr {$y + 0.3}]
+            rect psc [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
+        }
+    }
+}
+
 proc tie {x y1 y2 track} {
     rect psd [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
     rect psc [expr {$x - 0.08}] [expr {$y1 + 0.07}] [expr {$x + 0.08}] [expr {$y2 - 0.07}]
-    rect metal1 [expr {$x - 0.13}] [expr {$track - 0.15}] [expr {$x + 0.13}] [expr {$y2 - 0.02}]
+    rect metal1 [expr {$x - 0.13}] [expr {min($track - 0.15, $y1 + 0.02)}] [expr {$x + 0.13}] [expr {$y2 - 0.02}]
     stack 1 3 $x $track
 }
 
@@ -140,19 +160,27 @@ proc fast_row {y drain_s drain_r source_s source_r gate_s gate_r vss_track} {
             gate $x $y 1.1 $gate
         }
     }
-    foreach x {-9.0 9.0} { tie $x [expr {$y - 1.0}] [expr {$y + 0.9}] $vss_track }
+    foreach x {-9.0 9.0} { tie $x [expr {$y - 1.7}] [expr {$y + 1.75}] $vss_track }
+    ring -9.0 9.0 [expr {$y - 1.7}] [expr {$y + 1.6}] {-5.8 -2.9 0 2.9 5.8}
     hwire metal3 $vss_track -9.0 9.0
 }
 
 # M1 pair: drains sig and rep, sources in and inr, gates g1s and g1r
 set y1 25.0
-fast_row $y1 23.3 22.4 21.5 20.6 26.9 27.8 19.7
+# Tracks of the arms' nets in the M1 row, the sink row and under the loads.
+# The in and inr tracks swap sides between the two rows, so that each lies
+# once next to vss. Under the loads sig keeps away from bds, whose swing
+# would couple back as Miller capacitance.
+array set m1_track   {sig 23.6 rep 22.7 in 21.5 inr 20.6}
+array set sink_track {inr 6.0 in 5.1}
+array set load_track {sig -20.4 rep -21.3 bdr -22.2 bds -23.1}
+fast_row $y1 $m1_track(sig) $m1_track(rep) $m1_track(in) $m1_track(inr) 26.9 27.8 19.7
 hwire metal3 26.9 $column(g1s) 4.35
 hwire metal3 27.8 -4.35 $column(g1r)
-hwire metal3 23.3 $column(sig) 5.37
-hwire metal3 22.4 -5.37 $column(rep)
-hwire metal3 21.5 $column(in) 4.86
-hwire metal3 20.6 -4.86 $column(inr)
+hwire metal3 $m1_track(sig) $column(sig) 5.37
+hwire metal3 $m1_track(rep) -5.37 $column(rep)
+hwire metal3 $m1_track(in) $column(in) 4.86
+hwire metal3 $m1_track(inr) -4.86 $column(inr)
 
 # M2 pair: drains bds and bdr, sources vss, gates bgs and bgr
 set y2 16.0
@@ -167,8 +195,8 @@ set y3 8.7
 foreach {x arm} {-8.75 d -5.25 s -1.75 r 1.75 r 5.25 s 8.75 d} {
     place rgc_sink $x $y3
     switch $arm {
-        s { set drain 6.0; set source 4.2 }
-        r { set drain 5.1; set source 4.2 }
+        s { set drain $sink_track(in); set source 4.2 }
+        r { set drain $sink_track(inr); set source 4.2 }
         d { set drain 4.2; set source 4.2 }
     }
     foreach dx $sink_drains  { stripe [expr {$x + $dx}] $y3 1.835 $drain }
@@ -179,10 +207,12 @@ foreach {x arm} {-8.75 d -5.25 s -1.75 r 1.75 r 5.25 s 8.75 d} {
         gate $x $y3 2.1 11.6
     }
 }
-foreach x {-10.7 10.7} { tie $x [expr {$y3 - 2.0}] [expr {$y3 + 1.8}] 4.2 }
+# this ring closes below the tracks, where no stripe crosses
+foreach x {-10.7 10.7} { tie $x 3.35 [expr {$y3 + 2.95}] 4.2 }
+ring -10.7 10.7 3.5 [expr {$y3 + 2.8}] {-8.0 -4.0 0 4.0 8.0}
 hwire metal3 11.6 -5.25 5.25
-hwire metal3 6.0 $column(in) 6.63
-hwire metal3 5.1 -6.63 $column(inr)
+hwire metal3 $sink_track(in) $column(in) 6.63
+hwire metal3 $sink_track(inr) -6.63 $column(inr)
 hwire metal3 4.2 -10.7 10.7
 
 # ---------------------------------------------------------------- load resistors
@@ -224,14 +254,14 @@ foreach {cell arm} {rb d rb s rd s rd r rb r rb r rd r rd s rb s rb d} {
     }
     vwire metal2 $x $top 2.7 0.3
     via 2 $x 2.7
-    set bottom_track [dict get {rd,s -20.4 rd,r -21.3 rb,s -22.2 rb,r -23.1} $cell,$arm]
+    set bottom_track $load_track([dict get {rd,s sig rd,r rep rb,s bds rb,r bdr} $cell,$arm])
     vwire metal2 $x $bottom $bottom_track 0.3
     via 2 $x $bottom_track
 }
-hwire metal3 -20.4 $column(sig) 7.25
-hwire metal3 -21.3 -7.25 $column(rep)
-hwire metal3 -22.2 $column(bds) 10.15
-hwire metal3 -23.1 -10.15 $column(bdr)
+hwire metal3 $load_track(sig) $column(sig) 7.25
+hwire metal3 $load_track(rep) -7.25 $column(rep)
+hwire metal3 $load_track(bds) $column(bds) 10.15
+hwire metal3 $load_track(bdr) -10.15 $column(bdr)
 stack 1 4 0 $yr
 
 # ---------------------------------------------------------------- bias resistors
@@ -394,33 +424,43 @@ foreach {side sign} {s -1 r 1} {
     bottom_tab $edge $column([expr {$side eq "s" ? "in" : "inr"}]) 24.5
     top_tab $inside $column(bg$side) 27.5
 }
+
+# The dummy's tab sits at the plate's lower edge, so that the inr column
+# stops near the in column's end. The in column carries a matching island
+# and a metal1 plate that stands in for the dummy plate's own wiring.
 place rgc_cpd 0 37.65
-top_tab 5.5 $column(inr) 43.0
+set dummy_tab 31.5
+top_tab 5.5 $column(inr) $dummy_tab
+rect metal5 [expr {$column(in) - 0.5}] [expr {$dummy_tab - 0.5}] [expr {$column(in) + 0.5}] [expr {$dummy_tab + 0.5}]
+stack 4 5 $column(in) $dummy_tab
+rect metal1 -11.8 28.6 -9.3 34.6
+stack 1 4 $column(in) 29.0
 rect metal5 -1.0 45.0 1.0 47.0
 
 # ---------------------------------------------------------------- columns
 
-vwire metal4 $column(sig) 23.3 -20.4
-vwire metal4 $column(rep) 22.4 -21.3
-vwire metal4 $column(in)  24.5 6.0
-vwire metal4 $column(inr) 43.0 5.1
+vwire metal4 $column(sig) $m1_track(sig) $load_track(sig)
+vwire metal4 $column(rep) $m1_track(rep) $load_track(rep)
+vwire metal4 $column(in)  $dummy_tab $sink_track(in)
+vwire metal4 $column(inr) $dummy_tab $sink_track(inr)
 vwire metal4 $column(bgs) 27.5 $track(b)
 vwire metal4 $column(bgr) 27.5 $track(b)
 vwire metal4 $column(g1s) 26.9 $track(g)
 vwire metal4 $column(g1r) 27.8 $track(g)
-vwire metal4 $column(bds) 14.3 -22.2
-vwire metal4 $column(bdr) 13.4 -23.1
+vwire metal4 $column(bds) 14.3 $load_track(bds)
+vwire metal4 $column(bdr) 13.4 $load_track(bdr)
 vwire metal4 $column(vss) 19.7 [expr {$yb - 1.7}]
 
 foreach {net y} {
-    sig 23.3  sig -20.4  rep 22.4  rep -21.3
-    in  21.5  in  6.0    inr 20.6  inr 5.1
     bgs 17.9  bgr 18.8   g1s 26.9  g1r 27.8
-    bds 14.3  bds -22.2  bdr 13.4  bdr -23.1
+    bds 14.3  bdr 13.4
     vss 19.7  vss 12.5   vss 4.2
 } {
     via 3 $column($net) $y
 }
+foreach net {sig rep in inr} { via 3 $column($net) $m1_track($net) }
+foreach net {in inr} { via 3 $column($net) $sink_track($net) }
+foreach net {sig rep bds bdr} { via 3 $column($net) $load_track($net) }
 via 3 0 [expr {$yb - 1.7}]
 
 # ---------------------------------------------------------------- ports

@@ -194,13 +194,16 @@ followed by a KLayout pass that adds the resistor marks Magic leaves out.
 The two RGC arms share interleaved rows (M1, M2 and the sinks dummy s r r s
 dummy, RD and RB in one common-centroid row) with mirrored wiring, and
 shaper1 is two identical slices side by side, joined at their ports, whose
-pairs are drawn A B B A with dummies, symmetric about each slice's axis.
-The input tails of a slice share one interleaved row between dummies. Each
-slice carries its four trim banks: the binary capacitor parts sit next to
-the fixed parts below the loads, and the switches and pull-ups, with their
-n-wells, above the loads, where the trim ports enter. A substrate ring
-encloses every row. The drawn cells are shown in the figures below, each
-with a 10 um scale bar.
+pairs are drawn A B B A with dummies, symmetric about each slice's axis. The
+replica input's column ends at the photodiode dummy's lower edge, and the
+signal input carries matching dummy metal, so the two arms' extracted wiring
+agrees within 1 fF on in and inr and on sig and rep. The input tails of a
+shaper1 slice share one interleaved row between dummies. Each slice carries
+its four trim banks: the binary capacitor parts sit next to the fixed parts
+below the loads, and the switches and pull-ups, with their n-wells, above
+the loads, where the trim ports enter. A substrate ring encloses every MOS
+row of both cells. The drawn cells are shown in the figures below, each with
+a 10 um scale bar.
 
 ![rgc_pair layout](doc/rgc_pair_layout.png)
 
