@@ -17,7 +17,7 @@ export JOBS
 
 .PHONY: all setup typical fit stimulus generated unit signoff test clean plots gds tables
 .PHONY: records operating-points sweep-photocurrent powerup sweep-iref noise-budget crossings
-.PHONY: sweep-pulse monte-carlo model-long conditions overload
+.PHONY: sweep-pulse monte-carlo model-long conditions overload trim-search calibrated-crossings
 .PHONY: logic logic-figures logic-compile logic-search flow
 
 all: typical
@@ -187,7 +187,7 @@ tables:
 # table of its figures.
 
 records: operating-points sweep-photocurrent powerup sweep-iref noise-budget sweep-pulse monte-carlo model-long \
-         conditions overload
+         conditions overload trim-search calibrated-crossings
 
 operating-points:
 	$(TCLSH) tcl/records/operating_points.tcl
@@ -209,6 +209,14 @@ sweep-pulse: gds
 
 monte-carlo: gds
 	$(TCLSH) tcl/records/monte_carlo.tcl $(SAMPLES)
+
+# every trim code at the locked corners and tt at both temperature ends, with
+# the logic's choice, and calibration at one end with operation at the other
+trim-search: gds
+	$(TCLSH) tcl/records/trim_search.tcl
+
+calibrated-crossings: gds
+	$(TCLSH) tcl/records/calibrated_crossings.tcl
 
 conditions:
 	$(TCLSH) tcl/records/conditions.tcl
