@@ -165,7 +165,7 @@ clean:
 # and the pictures of the drawn cells.
 plots: gds
 	$(PYTHON_EXE) layout/picture.py build/gds/rgc_pair.gds doc/rgc_pair_layout.png 900 900
-	$(PYTHON_EXE) layout/picture.py build/gds/shaper1.gds doc/shaper1_layout.png 420 1480
+	$(PYTHON_EXE) layout/picture.py build/gds/shaper1.gds doc/shaper1_layout.png 420 1750
 	@mkdir -p build/plots
 	$(TCLSH) tcl/plot_data.tcl $(TYPICAL) build/plots
 	gnuplot doc/plots.gp

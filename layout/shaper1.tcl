@@ -64,17 +64,22 @@ rppd_cell sh1_rdegen   2
 rppd_cell sh1_rload_1  4.8
 rppd_cell sh1_rload_2  6.7
 
-# trim_cap's finger widths wu, wsw and wp at the nodes x and out
+# trim_cap's unit widths wu, wsw and wp at the nodes x and out
 array set unit_width   {x 0.41 out 0.30}
 array set switch_width {x 7.84 out 5.76}
 array set pullup_width {x 1.64 out 1.2}
+
+# finger width of a count of units, on the 1 nm grid
+proc scaled {units width} { return [expr {round($units * $width * 1000) / 1000.0}] }
+
+# A cell name gives the finger width in units and the finger count.
 foreach bank {x out} {
-    foreach nf {8 4 2 1} {
-        mos_cell sh1_${bank}_cap$nf $unit_width($bank) 1 $nf
+    foreach {units nf} {4 4  4 2  4 1  2 1  1 1} {
+        mos_cell sh1_${bank}_cap${units}x$nf [scaled $units $unit_width($bank)] 1 $nf
+        mos_cell sh1_${bank}_sw${units}x$nf [scaled $units $switch_width($bank)] 0.13 $nf
     }
-    foreach nf {16 8 4 2 1} {
-        mos_cell sh1_${bank}_sw$nf $switch_width($bank) 0.13 $nf
-        mos_cell sh1_${bank}_pu$nf $pullup_width($bank) 0.13 $nf pmos
+    foreach {units nf} {8 2  8 1  4 1  2 1  1 1} {
+        mos_cell sh1_${bank}_pu${units}x$nf [scaled $units $pullup_width($bank)] 0.13 $nf pmos
     }
 }
 
@@ -362,12 +367,12 @@ ring
 # ------------------------------------------------------------------------------
 # Trim banks
 # ------------------------------------------------------------------------------
-# The binary parts of each node sit in four capacitor rows next to the fixed
+# The binary parts of each node sit in two capacitor rows next to the fixed
 # parts, so that the node spines grow by these rows only; gates are on a node
 # track shared by a row and the flipped row above it. The switches sit above
-# the loads in two groups a node, each an nmos row, the trim tracks and a
-# flipped pmos row in an n-well closed by its ntap. Part k of a node joins
-# its rows on a metal3 link of its own, which crosses the loads.
+# the loads in one group a node, an nmos row, the trim tracks and a flipped
+# pmos row in an n-well closed by its ntap. Part k of a node joins its rows
+# on a metal3 link of its own, which crosses the loads.
 
 array set link_x {
     x   {4.4 5.0 5.6 6.2 7.8}
@@ -388,54 +393,76 @@ proc part_nets {net rail nf} {
 
 proc repeat {net count} { return [lrepeat [expr {$count + 1}] $net] }
 
-# Two capacitor rows on one node track. A part is {bit nf x}.
+proc width {cell} { return [lindex $::device($cell) 0] }
+
+proc tallest {cells} {
+    set high 0.0
+    foreach cell $cells { set high [expr {max($high, [width $cell])}] }
+    return $high
+}
+
+# Two capacitor rows on one node track. A part is {bit units nf x}. Gate pads
+# line up along the node track, whatever the finger width.
 proc cap_pair {bank row_low row_high parts_low parts_high slots_low slots_high} {
-    set w $::unit_width($bank)
+    foreach side {low high} {
+        set cells($side) {}
+        foreach part [set parts_$side] {
+            lassign $part bit units nf
+            lappend cells($side) sh1_${bank}_cap${units}x$nf
+        }
+    }
     set bottom [tracks_below $row_low $slots_low]
-    set y_low  [expr {$bottom + $w / 2.0 + 0.275}]
-    set y_node [expr {$y_low + $w / 2.0 + 0.655}]
-    set y_high [expr {$y_node + 0.655 + $w / 2.0}]
+    set y_node [expr {$bottom + 0.275 + [tallest $cells(low)] + 0.655}]
     set ::track($row_low,$bank)  $y_node
     set ::track($row_high,$bank) $y_node
+    set top [expr {$y_node + 0.655 + [tallest $cells(high)]}]
     set i 0
     foreach slot $slots_high {
-        set ::track($row_high,$slot) [expr {$y_high + $w / 2.0 + 0.525 + $i * $::pitch}]
+        set ::track($row_high,$slot) [expr {$top + 0.525 + $i * $::pitch}]
         incr i
     }
-    set ::cursor [expr {$y_high + $w / 2.0 + 0.525 + ($i - 1) * $::pitch + 0.15}]
-    foreach {row y parts flip} [list $row_low $y_low $parts_low 0 $row_high $y_high $parts_high 1] {
+    set ::cursor [expr {$top + 0.525 + ($i - 1) * $::pitch + 0.15}]
+    foreach {row parts flip} [list $row_low $parts_low 0 $row_high $parts_high 1] {
         foreach part $parts {
-            lassign $part bit nf x
-            place_pair sh1_${bank}_cap$nf $x $y $row [repeat ${bank}p_c$bit $nf] ${bank}p $flip
+            lassign $part bit units nf x
+            set cell sh1_${bank}_cap${units}x$nf
+            set half [expr {[width $cell] / 2.0}]
+            set y [expr {$flip ? $y_node + 0.655 + $half : $y_node - 0.655 - $half}]
+            place_pair $cell $x $y $row [repeat ${bank}p_c$bit $nf] ${bank}p $flip
         }
     }
 }
 
-# Switch group: nmos switches, trim tracks, pmos pull-ups and the ntap
+# Switch group: nmos switches with their bottoms aligned, trim tracks, pmos
+# pull-ups with their gate pads aligned, and the ntap. A part is
+# {bit switch_units switch_nf pullup_units pullup_nf x}.
 proc switch_group {bank row_n row_p parts ring_y} {
-    set wn $::switch_width($bank)
-    set wp $::pullup_width($bank)
     set slots {}
     set trims {}
+    set switches {}
+    set pullups {}
     foreach part $parts {
-        lappend slots ${bank}_c[lindex $part 0]
-        lappend trims trim[lindex $part 0]
+        lassign $part bit units_n nf_n units_p nf_p
+        lappend slots ${bank}_c$bit
+        lappend trims trim$bit
+        lappend switches sh1_${bank}_sw${units_n}x$nf_n
+        lappend pullups  sh1_${bank}_pu${units_p}x$nf_p
     }
     set bottom [tracks_below $row_n $slots]
-    set y_n [expr {$bottom + $wn / 2.0 + 0.275}]
     set i 0
     foreach trim $trims {
-        set y [expr {$y_n + $wn / 2.0 + 0.655 + $i * $::pitch}]
+        set y [expr {$bottom + 0.275 + [tallest $switches] + 0.655 + $i * $::pitch}]
         set ::track($row_n,$trim) $y
         set ::track($row_p,$trim) $y
         hit $row_n $trim [expr {-$::edge_x + 0.25}]
         hit $row_n $trim [expr {$::edge_x - 0.25}]
         incr i
     }
-    set y_p [expr {$y + 0.655 + $wp / 2.0}]
+    set low_p [expr {$y + 0.655}]
+    set top_p [expr {$low_p + [tallest $pullups]}]
     set i 0
     foreach slot $slots {
-        set y [expr {$y_p + $wp / 2.0 + 0.525 + $i * $::pitch}]
+        set y [expr {$top_p + 0.525 + $i * $::pitch}]
         set ::track($row_p,$slot) $y
         incr i
     }
@@ -445,14 +472,18 @@ proc switch_group {bank row_n row_p parts ring_y} {
     set ::track($row_p,vdd) $y_tap
 
     foreach part $parts {
-        lassign $part bit nf x
-        place_pair sh1_${bank}_sw$nf $x $y_n $row_n [part_nets ${bank}p_c$bit vss $nf] trim$bit
-        place_pair sh1_${bank}_pu$nf $x $y_p $row_p [part_nets ${bank}p_c$bit vdd $nf] trim$bit 1
+        lassign $part bit units_n nf_n units_p nf_p x
+        set cell sh1_${bank}_sw${units_n}x$nf_n
+        set y_n [expr {$bottom + 0.275 + [width $cell] / 2.0}]
+        place_pair $cell $x $y_n $row_n [part_nets ${bank}p_c$bit vss $nf_n] trim$bit
+        set cell sh1_${bank}_pu${units_p}x$nf_p
+        set y_p [expr {$low_p + [width $cell] / 2.0}]
+        place_pair $cell $x $y_p $row_p [part_nets ${bank}p_c$bit vdd $nf_p] trim$bit 1
     }
 
     # well and its tap, kept 0.5 um inside the ring
     set well_x [expr {$::tie_x - 0.65}]
-    rect nwell  [expr {-$well_x}] [expr {$y_p - $wp / 2.0 - 0.35}] $well_x [expr {$y_tap + 0.85}]
+    rect nwell  [expr {-$well_x}] [expr {$low_p - 0.35}] $well_x [expr {$y_tap + 0.85}]
     set tap_x [expr {$::tie_x - 1.0}]
     rect nsd    [expr {-$tap_x}] [expr {$y_tap - 0.5}] $tap_x [expr {$y_tap + 0.5}]
     rect nsc    [expr {-$tap_x + 0.07}] [expr {$y_tap - 0.08}] [expr {$tap_x - 0.07}] [expr {$y_tap + 0.08}]
@@ -465,10 +496,8 @@ proc switch_group {bank row_n row_p parts ring_y} {
 }
 
 foreach bank {x out} {
-    cap_pair $bank ${bank}A ${bank}B {{4 8 5.92}} {{4 8 5.92}} [list ${bank}_c4] [list ${bank}_c4]
-    ring
-    cap_pair $bank ${bank}C ${bank}D {{3 8 5.92}} {{2 4 3.16} {1 2 7.9} {0 1 10.57}} \
-        [list ${bank}_c3] [list ${bank}_c2 ${bank}_c1 ${bank}_c0]
+    cap_pair $bank ${bank}A ${bank}B {{4 4 4 3.16}} {{3 4 2 1.78} {2 4 1 4.45} {1 2 1 6.43} {0 1 1 8.41}} \
+        [list ${bank}_c4] [list ${bank}_c3 ${bank}_c2 ${bank}_c1 ${bank}_c0]
     ring
 }
 
@@ -491,24 +520,22 @@ set cursor [expr {$head + 8.95}]
 set ring_y [ring]
 
 foreach bank {x out} {
-    switch_group $bank ${bank}G1n ${bank}G1p {{4 16 4.48}} $ring_y
-    set ring_y [ring]
-    switch_group $bank ${bank}G2n ${bank}G2p {{3 8 2.44} {2 4 6.1} {1 2 8.23} {0 1 9.595}} $ring_y
+    switch_group $bank ${bank}Gn ${bank}Gp {
+        {4 4 4 8 2 1.42} {3 4 2 8 1 3.55} {2 4 1 4 1 4.915} {1 2 1 2 1 6.025} {0 1 1 1 1 7.135}
+    } $ring_y
     set ring_y [ring]
 }
 
 foreach bank {x out} {
     set xs $link_x($bank)
-    pair ${bank}p_c4 ${bank}n_c4 [lindex $xs 4] [list ${bank}A ${bank}B ${bank}G1n ${bank}G1p]
-    pair ${bank}p_c3 ${bank}n_c3 [lindex $xs 3] [list ${bank}C ${bank}G2n ${bank}G2p]
-    foreach bit {2 1 0} {
-        pair ${bank}p_c$bit ${bank}n_c$bit [lindex $xs $bit] [list ${bank}D ${bank}G2n ${bank}G2p]
+    pair ${bank}p_c4 ${bank}n_c4 [lindex $xs 4] [list ${bank}A ${bank}Gn ${bank}Gp]
+    foreach bit {3 2 1 0} {
+        pair ${bank}p_c$bit ${bank}n_c$bit [lindex $xs $bit] [list ${bank}B ${bank}Gn ${bank}Gp]
     }
 }
 
 foreach bit {0 1 2 3 4} {
-    set group [expr {$bit == 4 ? "G1" : "G2"}]
-    spine trim$bit $trim_x($bit) [list x${group}n out${group}n]
+    spine trim$bit $trim_x($bit) {xGn outGn}
 }
 
 # upright ring strips
@@ -529,14 +556,14 @@ pair sb  sb  2.0  {{r1} {r4}}
 pair vbn vbn 4.4  {{r0} {r1} {r2}}
 pair vss vss $edge_x [concat {{r0} {r1} {r2} {rd} {r3} {r4} {r5} {r6} {r7}} $shield_ys]
 pair sa1 sa2 1.24 [list {r2} [list "" $y_degen] {r3}]
-pair xp  xn  2.8  [list {r3} {r4} {r5} {r6} {xA} {xC} [list "" $head]]
-pair outp outn 3.6 {{r4} {r5} {r6} {outA} {outC}}
-pair vdd vdd $vdd_x [list {xG1p} {xG2p} {outG1p} {outG2p} [list "" $vdd_y]]
+pair xp  xn  2.8  [list {r3} {r4} {r5} {r6} {xA} [list "" $head]]
+pair outp outn 3.6 {{r4} {r5} {r6} {outA}}
+pair vdd vdd $vdd_x [list {xGp} {outGp} [list "" $vdd_y]]
 
 # Output spines run on to the head height and jog there on metal4 to the
 # outer loads, so that the part links can cross the jog on metal3.
 foreach side {-1 1} {
-    rect metal3 [expr {$side * 3.45}] [track_y outC outp] [expr {$side * 3.75}] $head
+    rect metal3 [expr {$side * 3.45}] [track_y outA outp] [expr {$side * 3.75}] $head
     via via3 metal3 metal4 [expr {$side * 3.6}] $head
     via via3 metal3 metal4 [expr {$side * 7.0}] $head
     rect metal3 [expr {$side * 6.85}] [expr {$head - 0.25}] [expr {$side * 7.15}] [expr {$head + 0.25}]
@@ -643,8 +670,7 @@ label_port outp metal4 [expr {-$slice_x - 3.6}] [track_y r5 outp]
 label_port outn metal4 [expr {$slice_x + 3.6}] [track_y r5 outn]
 label_port vbn  metal2 0.0 [track_y r0 vbn]
 foreach bit {0 1 2 3 4} {
-    set group [expr {$bit == 4 ? "G1" : "G2"}]
-    label_port trim$bit metal2 0.0 [track_y x${group}n trim$bit]
+    label_port trim$bit metal2 0.0 [track_y xGn trim$bit]
 }
 label_port vdd  metal2 0.0 $vdd_y
 label_port vss  metal3 0.0 [track_y r3 vss]
