@@ -12,7 +12,9 @@ is tied to the bench, test or run that covers it. A second reading of the
 plan added cases S1 to S3. The landed circuit was reviewed again by reading
 its netlists and waveforms and by runs outside CI, which gave findings L1 to
 L10. The review of the second landing, with the drawn core and the model,
-gave M1 to M8. Status reflects the runs named in section 6.
+gave M1 to M8, the review of the third landing N1 to N10, and the review of
+the calibrated-mode plan T1 to T5. Status reflects the runs named in
+section 8.
 
 2. Findings of the first review
 ===============================
@@ -355,7 +357,161 @@ following table.
      - rgc bench (input_bw_ghz); design notes, section 3.10;
        signoff/pending.
 
-6. Status
+6. Findings of the review of the third landing
+===============================================
+
+The third landing was reviewed by a clean-clone CI run, runs at corners that
+no configuration ran, a recomputation of the figures with code written apart
+from the project's, and a reading of every cell and script. Its findings are
+listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - N1
+     - At 50 uA of DC photocurrent the offset reached +16.1 mV at ss_hot
+       (30 samples, extracted core), because the loop's DC gain was only
+       17 to 40.
+     - serious
+     - Sense pair and mirror twice as long and wide, the prefilter's
+       common-mode divider from a third down to 3 % loss, integrating
+       capacitor doubled: DC loop gain 74 to 189, phase margin 66 to 79
+       deg. The range is not cut.
+     - own row offset_photocurrent_max at the four corners (30 samples);
+       loop rows; `make sweep-photocurrent` at the four corners.
+   * - N2
+     - The ratio row held only with a reference that ignores the rppd
+       sheet; with the on-chip law ratio_error reached 0.085.
+     - moderate
+     - Calibrated mode (section 7 below); the fixture offers the three laws
+       (iref_kind), and the on-chip law has its own fixture.
+     - signoff/calibrated.toml; `make sweep-iref` (laws and +-5 %).
+   * - N3
+     - Worst points of noise, offset and power lay outside the corners that
+       sign-off ran.
+     - moderate
+     - Noise rows at the crossings in CI; offset at the crossings and power
+       over supply and temperature recorded; the datasheet prints the worst
+       points and the stretch row as missed where it misses.
+     - signoff/crossings.toml (noise, noise_stretch); `make conditions`.
+   * - N4
+     - The RGC arms differed by 7.1 fF at in/inr and 2.7 fF at sig/rep in
+       the extraction; shaper1's inputs by 3.7 fF.
+     - minor
+     - The dummy's tab moved, matching metal on the in column, symmetric
+       track orders: in/inr within 0.2 fF, sig/rep within 0.8 fF, shaper1's
+       inputs within 0.3 fF and outputs within 0.5 fF.
+     - extraction of signoff/core.toml; pdref bench and row.
+   * - N5
+     - No substrate ring around the MOS arrays; shaper1's tails side by
+       side.
+     - minor
+     - A substrate ring around every MOS row of both drawn cells; shaper1's
+       input tails interleaved between dummies, mirrored.
+     - DRC and LVS of signoff/core.toml; offset rows.
+   * - N6
+     - Comments and review text contradicted by the runs (M1 current, loop
+       currents, clamp margin, bias law, a fit identity, the notes on
+       zeros, the loop's DC gain).
+     - minor
+     - Corrected from operating-point, loop and rgc runs.
+     - Reading; design notes, section 1.
+   * - N7
+     - 200 uA peaks drift the integrator by 1.9 to 3.2 mV over the window.
+     - minor
+     - Recorded with the overload case; the eye_drift row stays judged at
+       the specified photocurrent.
+     - `make overload`.
+   * - N8
+     - Integration facts missing from the datasheet.
+     - moderate
+     - Datasheet section 2: level of `in`, cathode bias, photocurrent range,
+       supply rejection (own bench and row), power over conditions, pin
+       compliance, no power-down, pins, scale bars, the output range, the
+       pulse-peak condition. README and datasheet tables from one generator.
+     - supply bench and supply_rejection row; `make conditions`; datasheet.
+   * - N9
+     - `make` used every core, omitted benches, printed no verdict.
+     - minor
+     - JOBS knob (default 4), durations printed, a closing verdict line;
+       the README lists what `make` runs.
+     - tests/results.test; a run of `make` (section 8 of the README).
+   * - N10
+     - Output common mode 0.373 V at ss_cold, too low for an nmos-input
+       limiting amplifier on 1.14 V.
+     - note
+     - The datasheet states the range that the next stage must accept.
+     - datasheet section 2.3.
+
+7. Findings of the review of the calibrated-mode plan
+=====================================================
+
+The plan of the calibrated mode was reviewed before design work. Its
+findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T1
+     - With late references, a 156.25 MHz or a 100 MHz clock the logic
+       ended at a wrong code with cal_done high.
+     - serious
+     - Start delay of 2500 reference cycles, a proof that the oscillator
+       runs (retried), a final check within one step, cal_error with the
+       middle code on an end stop, an off-target count or a dead
+       oscillator. The logic is timed at 156.25 MHz.
+     - logic bench (logic_failures): dead oscillator, 100 and 156.25 MHz,
+       late references, reset mid-way, override; fault taucal_compare.
+   * - T2
+     - An off part's floating channel breaks the binary weights.
+     - serious
+     - Off parts pulled to vdd through a pmos, depleted; switches sized
+       with their parts (omega R C about 0.005).
+     - trim_bank bench and row trim_step_error at the four corners; fault
+       trim_bits.
+   * - T3
+     - All codes at every corner do not fit CI.
+     - serious
+     - CI calibrates at the four corners and runs the chain at the chosen
+       code; the pulse runs at the chosen code, its two neighbours and on
+       to the nearest local best. The all-code search and the crossings
+       are records.
+     - CI time in the closing note; `make trim-search`,
+       `make calibrated-crossings`.
+   * - T4
+     - The best ratio_error lies near +5 % of R*C, so a logic aiming at
+       nominal lands two steps off; the RGC output pole is not trimmed.
+     - moderate
+     - The target count is taken from the trim search at tt, where the
+       ratio rows are best. The RGC output pole stays untrimmed: a bank
+       that follows the law raises the node from 90 to at least 141 fF at
+       the middle code, which would need R_D 36 % lower (4 dB of gain) or
+       a refit; listed in signoff/pending.
+     - trim row cal_code_distance at the four corners; signoff/pending
+       (rgc_output_trim).
+   * - T5
+     - The clk_ref receiver keeps toggling during data and couples into
+       `in`.
+     - moderate
+     - Own supply pins (dvdd, dvss), the clock gated at the receiver, and
+       the receiver with its gate as kit cells on transistors in the
+       calibrated eye bench, clk_ref through 50 Ohm with 100 ps edges and
+       2 fF to `in`.
+     - cal_eye and cal_function rows; clock_gated_edges row.
+
+8. Status
 =========
 
 Figures above come from the sign-off runs on commit d6ad26f named in the

@@ -38,11 +38,15 @@ proc record::start {job} {
     flush $log
     set pipe [open "|$command 2>@1" r]
     fconfigure $pipe -blocking 0
-    fileevent $pipe readable [list record::collect $pipe $log $key $out]
+    set sampled [expr {[lsearch -exact $extra --samples] >= 0
+        && [lindex $extra [expr {[lsearch -exact $extra --samples] + 1}]] ne "0"}]
+    fileevent $pipe readable [list record::collect $pipe $log $key $out $sampled]
     incr running
 }
 
-proc record::collect {pipe log key out} {
+# A run with mismatch samples leaves a folder a sample; its rows are read
+# from values.csv by the caller, so only the run itself is checked here.
+proc record::collect {pipe log key out {sampled 0}} {
     variable running
     variable results
     variable failures
@@ -56,6 +60,8 @@ proc record::collect {pipe log key out} {
     incr running -1
     if {$failed} {
         lappend failures "$key: signoff sim failed, see $out.log"
+    } elseif {$sampled} {
+        dict set results $key {}
     } elseif {[catch {read_values $out} figures]} {
         lappend failures "$key: $figures"
     } else {
