@@ -53,22 +53,22 @@ typical: fit gds
 	        --out $(TYPICAL)/$$bench > $(TYPICAL)/$$bench.log 2>&1 \
 	        || { cat $(TYPICAL)/$$bench.log; exit 1; }; \
 	done
-	$(TCLSH) tcl/results.tcl $(addprefix $(TYPICAL)/,$(BENCHES))
+	$(TCLSH) tcl/datasheet/results.tcl $(addprefix $(TYPICAL)/,$(BENCHES))
 
 # ------------------------------------------------------------------ generated files
 
 fit:
-	$(TCLSH) tcl/polefit.tcl
+	$(TCLSH) tcl/fit/polefit.tcl
 
 stimulus:
-	$(TCLSH) tcl/gen_stimulus.tcl
+	$(TCLSH) tcl/stimulus/gen_stimulus.tcl
 
 # Regenerates every generated file into build/ and compares it with the
 # committed copy.
 generated:
 	@rm -rf build/generated && mkdir -p build/generated/fit build/generated/stimulus
-	$(TCLSH) tcl/polefit.tcl -out build/generated/fit > build/generated/fit.log
-	$(TCLSH) tcl/gen_stimulus.tcl build/generated/stimulus > build/generated/stimulus.log
+	$(TCLSH) tcl/fit/polefit.tcl -out build/generated/fit > build/generated/fit.log
+	$(TCLSH) tcl/stimulus/gen_stimulus.tcl build/generated/stimulus > build/generated/stimulus.log
 	diff fit/poles.txt build/generated/fit/poles.txt
 	diff fit/report.txt build/generated/fit/report.txt
 	diff -r benches/stimulus build/generated/stimulus
@@ -167,7 +167,7 @@ plots: gds
 	$(PYTHON_EXE) layout/picture.py build/gds/rgc_pair.gds doc/rgc_pair_layout.png 900 900
 	$(PYTHON_EXE) layout/picture.py build/gds/shaper1.gds doc/shaper1_layout.png 420 1750
 	@mkdir -p build/plots
-	$(TCLSH) tcl/plot_data.tcl $(TYPICAL) build/plots
+	$(TCLSH) tcl/datasheet/plot_data.tcl $(TYPICAL) build/plots
 	gnuplot doc/plots.gp
 
 # Characteristics tables of the datasheet from the sign-off runs in
@@ -175,8 +175,8 @@ plots: gds
 RUN ?= commit $(shell git rev-parse --short HEAD 2>/dev/null)
 
 tables:
-	$(TCLSH) tcl/datasheet_tables.tcl -label "$(RUN)" -out doc/characteristics.rst -readme README.md build/signoff
-	$(TCLSH) tcl/datasheet_model.tcl -label "$(RUN)" -signoff build/signoff/frontend \
+	$(TCLSH) tcl/datasheet/datasheet_tables.tcl -label "$(RUN)" -out doc/characteristics.rst -readme README.md build/signoff
+	$(TCLSH) tcl/datasheet/datasheet_model.tcl -label "$(RUN)" -signoff build/signoff/frontend \
 	    -record build/rec/model_long -out doc/model_tables.rst
 
 # ------------------------------------------------------------------ records

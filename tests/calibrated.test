@@ -6,7 +6,7 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root tcl calibrated.tcl]
+source [file join $root tcl calibrated calibrated.tcl]
 
 set ::env(PDK_ROOT) [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : ""}]
 

@@ -6,7 +6,7 @@ package require tcltest 2.5
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root tcl datasheet_model.tcl]
+source [file join $root tcl datasheet datasheet_model.tcl]
 
 set scratch [file join [tcltest::temporaryDirectory] datasheet_model]
 

@@ -6,8 +6,8 @@ package require tcltest 2.5
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root tcl eye.tcl]
-source [file join $root tcl stimulus.tcl]
+source [file join $root tcl measure eye.tcl]
+source [file join $root tcl stimulus stimulus.tcl]
 source [file join $root tests cases synthetic.tcl]
 customMatch near synthetic::near
 

@@ -5,7 +5,7 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
 
-source [file join [file dirname [file normalize [info script]]] .. tcl polefit.tcl]
+source [file join [file dirname [file normalize [info script]]] .. tcl fit polefit.tcl]
 
 # ==============================================================================
 # Reference responses

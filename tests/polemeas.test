@@ -4,7 +4,7 @@
 
 package require tcltest
 namespace import ::tcltest::*
-source [file join [file dirname [file normalize [info script]]] .. tcl polemeas.tcl]
+source [file join [file dirname [file normalize [info script]]] .. tcl measure polemeas.tcl]
 
 # H(f) of K over real poles and pairs, sampled log-spaced from 10 MHz to 10 GHz
 proc response {gain sections} {

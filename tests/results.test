@@ -6,7 +6,7 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 set root   [file dirname [file dirname [file normalize [info script]]]]
-set script [file join $root tcl results.tcl]
+set script [file join $root tcl datasheet results.tcl]
 set cases  [file join $root tests cases results]
 
 proc results {args} {

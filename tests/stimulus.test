@@ -6,7 +6,7 @@ package require tcltest 2.5
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root tcl stimulus.tcl]
+source [file join $root tcl stimulus stimulus.tcl]
 source [file join $root tests cases synthetic.tcl]
 customMatch near synthetic::near
 
@@ -158,7 +158,7 @@ test stimulus-3.5 {pulse one bit wide} -body {
 test stimulus-4.1 {committed include files match the generator} -setup {
     set folder [makeDirectory stimulus_generated]
 } -body {
-    exec [info nameofexecutable] [file join $root tcl gen_stimulus.tcl] $folder
+    exec [info nameofexecutable] [file join $root tcl stimulus gen_stimulus.tcl] $folder
     lmap name {prbs7_rz.inc pulse_rz.inc} {
         expr {[viewFile $name $folder] eq [viewFile $name [file join $root benches stimulus]]}
     }

@@ -4,9 +4,9 @@
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root tcl post common.tcl]
-source [file join $root tcl pulse.tcl]
-source [file join $root tcl eye.tcl]
-source [file join $root tcl stimulus.tcl]
+source [file join $root tcl measure pulse.tcl]
+source [file join $root tcl measure eye.tcl]
+source [file join $root tcl stimulus stimulus.tcl]
 
 proc main {} {
     set path    [file join [post::folder] eye.dat]

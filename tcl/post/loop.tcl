@@ -4,8 +4,8 @@
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root tcl post common.tcl]
-source [file join $root tcl wave.tcl]
-source [file join $root tcl loopgain.tcl]
+source [file join $root tcl measure wave.tcl]
+source [file join $root tcl measure loopgain.tcl]
 
 proc main {} {
     set folder [post::folder]

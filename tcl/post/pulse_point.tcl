@@ -4,8 +4,8 @@
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root tcl post common.tcl]
-source [file join $root tcl pulse.tcl]
-source [file join $root tcl stimulus.tcl]
+source [file join $root tcl measure pulse.tcl]
+source [file join $root tcl stimulus stimulus.tcl]
 
 # Peak photocurrent of the run in A, from the at parameter ipeak_ua
 proc peak_current {} {

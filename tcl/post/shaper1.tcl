@@ -4,8 +4,8 @@
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root tcl post common.tcl]
-source [file join $root tcl wave.tcl]
-source [file join $root tcl polemeas.tcl]
+source [file join $root tcl measure wave.tcl]
+source [file join $root tcl measure polemeas.tcl]
 
 # Same fit as the chain's ac bench: second order, 10 MHz to 4 GHz, output over
 # the stage's own input pins so that the driver's pole drops out.

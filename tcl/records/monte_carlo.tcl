@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-source [file join $record::root tcl montecarlo.tcl]
+source [file join $record::root tcl model montecarlo.tcl]
 
 # limits of the pulse rows
 set limits {ratio_spread 0.03 ratio_error 0.08 isi_pct 8}

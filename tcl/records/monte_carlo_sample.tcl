@@ -3,8 +3,8 @@
 # ------------------------------------------------------------------------------
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-source [file join $root tcl montecarlo.tcl]
-source [file join $root tcl ngspice.tcl]
+source [file join $root tcl model montecarlo.tcl]
+source [file join $root tcl common ngspice.tcl]
 
 proc setting {name} {
     global env

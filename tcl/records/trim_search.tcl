@@ -7,7 +7,7 @@
 # set against the best code.
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-source [file join $record::root tcl calibrated.tcl]
+source [file join $record::root tcl calibrated calibrated.tcl]
 
 proc period_lookup {periods code} {
     if {![dict exists $periods $code]} {

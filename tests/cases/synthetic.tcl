@@ -10,9 +10,9 @@ namespace eval synthetic {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 }
 
-source [file join $synthetic::root tcl target.tcl]
+source [file join $synthetic::root tcl fit target.tcl]
 
-# RZ input current of a bit list, written independently of tcl/stimulus.tcl.
+# RZ input current of a bit list, written independently of tcl/stimulus/stimulus.tcl.
 # Before the first bit the current sits at the mean, then ramps to zero over
 # one edge.
 proc synthetic::rz_current {t bits start mean} {

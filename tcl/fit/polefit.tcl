@@ -9,7 +9,7 @@ package require math::complexnumbers
 source [file join [file dirname [file normalize [info script]]] target.tcl]
 
 namespace eval polefit {
-    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 
     # pole limits of the shaping stages
     variable fmin_ghz 0.2
@@ -838,7 +838,7 @@ proc polefit::main {argv} {
 
     lassign [fit $fixed $stages] fitted cost
 
-    set command "tclsh tcl/polefit.tcl"
+    set command "tclsh tcl/fit/polefit.tcl"
     if {$structure ne "B"} { append command " -structure $structure" }
     set head [header $command]
 

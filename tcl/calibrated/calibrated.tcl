@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 
 namespace eval calibrated {
-    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 
     # Icarus sources of the trim-search harness
     variable logic_sources {rtl/taucal.sv rtl/taucal_top.sv tb/taucal_search_tb.sv}
@@ -12,7 +12,7 @@ namespace eval calibrated {
     variable most_runs 16
 }
 
-source [file join $calibrated::root tcl ngspice.tcl]
+source [file join $calibrated::root tcl common ngspice.tcl]
 
 # ------------------------------------------------------------------ decks
 

@@ -1,16 +1,16 @@
 # ------------------------------------------------------------------------------
 # plot_data.tcl  Plot data for the datasheet figures
 # ------------------------------------------------------------------------------
-# Usage: tclsh tcl/plot_data.tcl TYPICAL_FOLDER OUT_FOLDER
+# Usage: tclsh tcl/datasheet/plot_data.tcl TYPICAL_FOLDER OUT_FOLDER
 # TYPICAL_FOLDER holds the runs of `make typical`, one folder a bench.
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root tcl pulse.tcl]
-source [file join $root tcl stimulus.tcl]
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root tcl measure pulse.tcl]
+source [file join $root tcl stimulus stimulus.tcl]
 
 lassign $argv typical out
 if {$out eq "" || [llength $argv] != 2} {
-    puts stderr "usage: tclsh tcl/plot_data.tcl TYPICAL_FOLDER OUT_FOLDER"
+    puts stderr "usage: tclsh tcl/datasheet/plot_data.tcl TYPICAL_FOLDER OUT_FOLDER"
     exit 2
 }
 set pulse_run [file join $typical pulse spec pulse tt]

@@ -30,7 +30,7 @@ proc read_table {folder} {
 }
 
 if {[llength $argv] == 0} {
-    puts stderr "usage: tclsh tcl/results.tcl RUN_FOLDER..."
+    puts stderr "usage: tclsh tcl/datasheet/results.tcl RUN_FOLDER..."
     exit 2
 }
 if {[catch {

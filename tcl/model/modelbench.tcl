@@ -2,9 +2,9 @@
 # modelbench.tcl  Model bench: block fits, RNM run, transistor comparison
 # ------------------------------------------------------------------------------
 
-set root [file dirname [file dirname [file normalize [info script]]]]
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root tcl post common.tcl]
-source [file join $root tcl model.tcl]
+source [file join $root tcl model model.tcl]
 
 namespace eval bench {
     variable cpds    {0.2p 0.3p 0.4p}
@@ -35,7 +35,7 @@ proc bench::main {} {
         set tag [string map {. p} [string trimright $cpd p]]
 
         # model and transistors on the same pulse
-        lassign [model::fit_run $folder $cpd tcl/modelbench.tcl] parameters file
+        lassign [model::fit_run $folder $cpd tcl/model/modelbench.tcl] parameters file
         set modelled [model::pulse_run $binary $file $input [file join $folder model_$tag] \
             $t0_model $dt_ps]
 

@@ -2,8 +2,8 @@
 # stimulus.tcl  RZ PRBS7 photocurrent patterns and their checks
 # ------------------------------------------------------------------------------
 
-source [file join [file dirname [info script]] target.tcl]
-source [file join [file dirname [info script]] wave.tcl]
+source [file join [file dirname [info script]] .. fit target.tcl]
+source [file join [file dirname [info script]] .. measure wave.tcl]
 
 namespace eval stimulus {
     # eye bench pattern

@@ -2,7 +2,7 @@
 # eye.tcl  Vertical eye opening and bit decisions over a phase scan
 # ------------------------------------------------------------------------------
 
-source [file join [file dirname [info script]] target.tcl]
+source [file join [file dirname [info script]] .. fit target.tcl]
 source [file join [file dirname [info script]] wave.tcl]
 
 namespace eval eye {

@@ -2,7 +2,7 @@
 # pulse.tcl  Sampled pulse figures, cursors, ratios and cost
 # ------------------------------------------------------------------------------
 
-source [file join [file dirname [info script]] target.tcl]
+source [file join [file dirname [info script]] .. fit target.tcl]
 source [file join [file dirname [info script]] wave.tcl]
 source [file join [file dirname [info script]] polemeas.tcl]
 

@@ -2,13 +2,13 @@
 # model.tcl  Block parameters, runs and cursors of the RNM model
 # ------------------------------------------------------------------------------
 
-source [file join [file dirname [info script]] polemeas.tcl]
-source [file join [file dirname [info script]] pulse.tcl]
-source [file join [file dirname [info script]] stimulus.tcl]
-source [file join [file dirname [info script]] ngspice.tcl]
+source [file join [file dirname [info script]] .. measure polemeas.tcl]
+source [file join [file dirname [info script]] .. measure pulse.tcl]
+source [file join [file dirname [info script]] .. stimulus stimulus.tcl]
+source [file join [file dirname [info script]] .. common ngspice.tcl]
 
 namespace eval model {
-    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 
     # parameter file order, as frontend_tb.sv reads it
     variable names {

@@ -2,9 +2,9 @@
 # modellong.tcl  PRBS15 eye and timing penalty on the model
 # ------------------------------------------------------------------------------
 
-set root [file dirname [file dirname [file normalize [info script]]]]
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root tcl post common.tcl]
-source [file join $root tcl model.tcl]
+source [file join $root tcl model model.tcl]
 
 namespace eval long {
     variable cpds       {0.2p 0.3p 0.4p}
@@ -50,7 +50,7 @@ proc long::main {} {
     set figures {}
     foreach cpd $cpds {
         set tag [string map {. p} [string trimright $cpd p]]
-        lassign [model::fit_run $folder $cpd tcl/modellong.tcl] parameters file
+        lassign [model::fit_run $folder $cpd tcl/model/modellong.tcl] parameters file
         set isolated [model::pulse_run $binary $file $pulse_input [file join $folder pulse_$tag] \
             $t0 $dt_ps]
         set centre [expr {$target::edge_s / 2.0 + [dict get $isolated ts] - $t0}]
