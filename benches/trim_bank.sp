@@ -5,10 +5,11 @@
 * Every bank node of the chain is held through 1 nF, which leaves its operating
 * point alone and grounds it at 1.3 GHz. A node driven with 1 V draws a
 * current whose imaginary part gives the node's capacitance (banks, next
-* stage, drains and wiring) and whose real part the loss. shaper1's second
-* slice and every n-side node are held but not measured, being copies of the
-* measured ones, and the RGC outputs are held so that shaper1's input pair
-* sees the same load as in the chain.
+* stage, drains and wiring) and whose real part the loss. Every n-side node
+* is held but not measured, being a copy of the measured one, and the RGC
+* outputs are held so that shaper1's input pair sees the same load as in the
+* chain. shaper1's inner nodes carry no label in the drawn cell, so its first
+* banks are not measured here; they are the same cell as the others.
 
 .include $ROOT/benches/fixture.sp
 .include $ROOT/cells/frontend.sp
@@ -32,10 +33,6 @@ Cloadn  outn  0     50f
 * node holders
 Ch_sig       xfe.sig        h_sig 1n
 Ch_rep       xfe.rep        h_rep 1n
-Ch_sh1_xp    xfe.xsh1.xa.xp h_sh1_xp 1n
-Ch_sh1_xn    xfe.xsh1.xa.xn h_sh1_xn 1n
-Ch_sh1b_xp   xfe.xsh1.xb.xp h_sh1b_xp 1n
-Ch_sh1b_xn   xfe.xsh1.xb.xn h_sh1b_xn 1n
 Ch_sh1_outp  xfe.s1p        h_sh1_outp 1n
 Ch_sh1_outn  xfe.s1n        h_sh1_outn 1n
 Ch_sh2_xp    xfe.xsh2.xp    h_sh2_xp 1n
@@ -48,10 +45,6 @@ Ch_gain_outp xfe.gp         h_gain_outp 1n
 Ch_gain_outn xfe.gn         h_gain_outn 1n
 Vh_sig       h_sig       0 dc 0 ac 0
 Vh_rep       h_rep       0 dc 0 ac 0
-Vh_sh1_xp    h_sh1_xp    0 dc 0 ac 0
-Vh_sh1_xn    h_sh1_xn    0 dc 0 ac 0
-Vh_sh1b_xp   h_sh1b_xp   0 dc 0 ac 0
-Vh_sh1b_xn   h_sh1b_xn   0 dc 0 ac 0
 Vh_sh1_outp  h_sh1_outp  0 dc 0 ac 0
 Vh_sh1_outn  h_sh1_outn  0 dc 0 ac 0
 Vh_sh2_xp    h_sh2_xp    0 dc 0 ac 0
@@ -79,8 +72,6 @@ foreach b 0 1 2 3
 end
 alter e.xtrim.e4 gain = 1
 op
-let level = v(xfe.xsh1.xa.xp)
-echo "level sh1_xp $&level"
 let level = v(xfe.s1p)
 echo "level sh1_outp $&level"
 let level = v(xfe.xsh2.xp)
@@ -93,7 +84,7 @@ let level = v(xfe.gp)
 echo "level gain_outp $&level"
 
 * each measured node alone at code 16
-foreach node sh1_xp sh1_outp sh2_xp sh2_outp gain_mp gain_outp
+foreach node sh1_outp sh2_xp sh2_outp gain_mp gain_outp
   alter vh_$node acmag = 1
   ac lin 1 1.3g 1.3g
   let cap = -imag(i(vh_$node)) / (2 * pi * 1.3g)
@@ -105,7 +96,7 @@ end
 
 * Every node driven at once, one run a code. A bank changes only its own
 * node's admittance, so the change from code 16 is the bank's alone.
-foreach node sh1_xp sh1_xn sh1b_xp sh1b_xn sh1_outp sh1_outn sh2_xp sh2_xn sh2_outp sh2_outn gain_mp gain_mn gain_outp gain_outn
+foreach node sh1_outp sh1_outn sh2_xp sh2_xn sh2_outp sh2_outn gain_mp gain_mn gain_outp gain_outn
   alter vh_$node acmag = 1
 end
 let code = 0
@@ -117,7 +108,7 @@ while code < 32
     let rest = floor(rest / 2)
   end
   ac lin 1 1.3g 1.3g
-  foreach node sh1_xp sh1_outp sh2_xp sh2_outp gain_mp gain_outp
+  foreach node sh1_outp sh2_xp sh2_outp gain_mp gain_outp
     let cap = -imag(i(vh_$node)) / (2 * pi * 1.3g)
     let loss = -real(i(vh_$node))
     echo "bank $node $&code $&cap $&loss"
