@@ -246,6 +246,49 @@ Offset loop short of gain at the top of the photocurrent range
   operating point instead of a 200 ns transient from it; at tt both agree
   to five digits, and a sample costs a tenth of the time.
 
+Trim switches that lowered the shaping Q
+  With switches of 2.4 times the unit's width (omega R C near 0.05, the
+  plan's bound), the loss of the parts that are in at code 16 lowered the
+  Q of all three shaping stages by 2.6 % and moved r+ by about 0.009 at tt
+  (pulse bench on the schematic). The switches are now about 19 times the
+  unit's width (omega R C about 0.005), and code 16 reproduces the landed
+  pulse within 0.001 in every ratio and 0.0001 ns in t_s.
+
+Drawn trim banks made the chain four times slower
+  shaper1 was first drawn with one finger a unit in every bank part,
+  switch and pull-up. Magic extracts each finger as a device, so the drawn
+  cell held 880 MOS devices, and the pulse bench at tt took 231 s against
+  58 s on the schematic (the eye bench 14.4 min), which broke the CI
+  budget. Merging parallel fingers in the netlist was tried and rejected,
+  because the kit model's finger count changes the result (r+ by 0.003).
+  The upper parts now share a finger of four units, and the switches and
+  pull-ups take as few fingers as their width allows: 318 devices, pulse
+  110 s. The step error stays below 0.11 of a step.
+
+RGC output left without a trim bank
+  A bank at each RGC output that follows the 1.6 % law has to hold about
+  half the node's capacitance as switched parts, and with the off parts'
+  residue it raises the node from 90 to at least 141 fF at code 16. The
+  RGC output pole then moves from the landed place (t_s 0.904 against
+  0.871 ns at tt, peak 63 against 68 mV), which breaks the precision mode
+  at the middle code. Keeping the pole would need R_D 36 % lower, about
+  4 dB of transimpedance. The RGC output pole stays untrimmed, and the
+  calibration absorbs it through the chosen code; the item is in
+  signoff/pending.
+
+Oscillator comparator in triode
+  The first comparator of taucal_osc, one nmos pair with a mirror load, ran
+  in triode near the supply: the period came out 14 % short at ss_hot and
+  the oscillator stopped at ff_cold. Four resistor-loaded nmos stages with
+  a mirror output stage replaced it. Tracking then holds within 1.5 % over
+  the locked corners and the crossings, but the loop delay is 2.1 to 3.6 %
+  of the period against the plan's 1 %. Four further attempts failed:
+  cross-coupled positive feedback, a keeper latch, a feedback-biased first
+  inverter and a wider enable switch on the first stage; each came out
+  slower, leaked too much or raised the idle current above 10 nA. The
+  delay changes little over the corners, so tracking holds; the row stays
+  in signoff/pending with its best figure.
+
 3. Records outside CI
 =====================
 

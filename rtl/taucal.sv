@@ -2,12 +2,12 @@
 // taucal.sv  Shaping time-constant calibration against the reference clock
 // -----------------------------------------------------------------------------
 
-// The default TARGET is the count of a 50 ns replica period (the nominal period
-// at the middle code) over WINDOW cycles of 8 ns. It is a first value, to be
-// replaced by the count at which the trim search finds the best ratio rows.
+// TARGET is the count of WINDOW cycles of 8 ns at the replica period where the
+// trim search at tt found the best ratio rows: 52.4 ns, between codes 18 and
+// 19, about 3 % above the middle code's R*C, not at it.
 module taucal #(
     parameter integer WINDOW       = 2048,
-    parameter integer TARGET       = 328,
+    parameter integer TARGET       = 316,
     parameter integer START        = 2500,
     parameter integer PROOF_WINDOW = 512,
     parameter integer PROOF_FLOOR  = 32,

@@ -6,7 +6,7 @@
 // only switching node during data is the receiver's input.
 module taucal_top #(
     parameter integer WINDOW       = 2048,
-    parameter integer TARGET       = 328,
+    parameter integer TARGET       = 316,
     parameter integer START        = 2500,
     parameter integer PROOF_WINDOW = 512,
     parameter integer PROOF_FLOOR  = 32,

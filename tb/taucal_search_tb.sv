@@ -9,7 +9,6 @@
 // at a code that the file lacks, the bench prints need_code and stops, so
 // that the caller can simulate that code and run again.
 module taucal_search_tb;
-    parameter integer TARGET   = 328;
     parameter real    CLOCK_NS = 8.0;
     parameter real    LIMIT_NS = 1.0e6;
 
@@ -27,7 +26,7 @@ module taucal_search_tb;
 
     always #(CLOCK_NS / 2.0) clk_ref = ~clk_ref;
 
-    taucal_top #(.TARGET(TARGET)) dut (
+    taucal_top dut (
         .clk_ref    (clk_ref),
         .rst_n      (rst_n),
         .trim_force (1'b0),

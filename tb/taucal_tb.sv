@@ -6,7 +6,7 @@
 
 module taucal_tb;
     localparam integer WINDOW = 2048;
-    localparam integer TARGET = 328;
+    localparam integer TARGET = 316;
     localparam real    T0_NS  = 50.0;
     localparam real    STEP   = 0.016;
     localparam real    LIMIT  = 300.0e3;

@@ -106,11 +106,11 @@ test answer-bad-code {a request outside the codes fails} -body {
 
 testConstraint icarus [expr {[auto_execok iverilog] ne "" && $::env(PDK_ROOT) ne ""}]
 
-test calibrate-law {the logic in Icarus finds code 13 on the law's periods} -constraints icarus -body {
+test calibrate-law {the logic in Icarus finds code 15 on the law's periods} -constraints icarus -body {
     set result [calibrated::calibrate [makeDirectory calibrate_law] law_period]
     list [dict get $result code] [dict get $result cal_done] [dict get $result cal_error] \
         [expr {[dict size [dict get $result periods]] <= 8}]
-} -result {13 1 0 1}
+} -result {15 1 0 1}
 
 test calibrate-dead {a dead oscillator ends at the middle code with cal_error} -constraints icarus -body {
     set result [calibrated::calibrate [makeDirectory calibrate_dead] {apply {{code} {return 1e6}}}]

@@ -6,7 +6,7 @@ package require tcltest 2.5
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root tcl taucalosc.tcl]
+source [file join $root tcl measure taucalosc.tcl]
 source [file join $root tests cases synthetic.tcl]
 customMatch near synthetic::near
 

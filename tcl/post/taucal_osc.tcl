@@ -4,7 +4,7 @@
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root tcl post common.tcl]
-source [file join $root tcl taucalosc.tcl]
+source [file join $root tcl measure taucalosc.tcl]
 
 proc main {} {
     set path [file join [post::folder] run.log]

@@ -94,7 +94,9 @@ proc record::run {{kept ""}} {
     cd $root
     set ::record::done 0
     record::feed
-    vwait ::record::done
+    if {!$::record::done} {
+        vwait ::record::done
+    }
     if {$kept ne ""} {
         upvar 1 $kept failed
         set failed [dict create]
