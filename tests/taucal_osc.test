@@ -46,7 +46,7 @@ test taucalosc-1.2 {short period, delays swapped} -body {
 test taucalosc-1.3 {typical ratio of the design by default} -body {
     set result [taucalosc::measure [taucalosc::parse [slurp taucal_osc_ok.txt]]]
     dict get $result tracking_pct
-} -match near -result {80.6140879 1e-6}
+} -match near -result {79.9640072 1e-6}
 
 test taucalosc-1.4 {every figure of the log is read} -body {
     set figures [taucalosc::parse [slurp taucal_osc_ok.txt]]
@@ -99,7 +99,7 @@ test taucalosc-3.1 {post script prints the figures} -setup {
 } -cleanup {
     removeDirectory taucal_osc_run
 } -match glob -result {period_per_rc = 600
-tracking_pct = 80.61408*
+tracking_pct = 79.96400*
 delay_pct = 1}
 
 test taucalosc-3.2 {post script without a log fails} -setup {

@@ -5,8 +5,9 @@
 namespace eval taucalosc {
     # Period over the shaping unit's R*C at the typical corner, code 16. The
     # calibration target assumes this ratio, so a corner's tracking error is
-    # its own ratio against it.
-    variable typical_ratio 332.2
+    # its own ratio against it. Taken from the taucal_osc bench at tt; it must
+    # follow any change of the cell or of its trim bank.
+    variable typical_ratio 333.4
 
     variable names {period_ns duty idle_na delay_up_ns delay_down_ns r_unit_ohm c_unit_ff rc_ps}
 }
