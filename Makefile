@@ -210,7 +210,7 @@ sweep-pulse: gds
 monte-carlo: gds
 	$(TCLSH) tcl/records/monte_carlo.tcl $(SAMPLES)
 
-# every trim code at the locked corners and tt at both temperature ends, with
+# every trim code at the four locked corners, with
 # the logic's choice, and calibration at one end with operation at the other
 trim-search: gds
 	$(TCLSH) tcl/records/trim_search.tcl

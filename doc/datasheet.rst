@@ -8,7 +8,13 @@ Skova-Shaper datasheet
 Skova-Shaper is a 1.25 Gb/s optical receiver front end in IHP SG13G2. It
 turns the current of a photodiode into a shaped differential pulse for the
 limiting amplifier that follows on the same chip. It is built from sg13_lv
-MOS devices with rppd, rhigh and cap_cmim passives and needs no trim.
+MOS devices with rppd, rhigh and cap_cmim passives. It runs in one of two
+modes. In the precision-reference mode the reference currents come from a
+bandgap over a precision resistor and the shaping trim sits at its middle
+code. In the calibrated mode the references come from an on-chip bandgap
+over rppd, and after reset a calibration sets the shaping time constants
+from a replica oscillator counted against the link's reference clock
+(section 3).
 
 The input is a regulated-cascode common-gate (RGC) stage, which isolates the
 shaping network from the photodiode capacitance Cpd. A matched replica RGC,
@@ -30,18 +36,21 @@ The signal path is shown in the diagram below.
 
 The blocks are listed in the following table.
 
-===========  ==============================================================  ====================
+===========  ==============================================================  ======================
 Block        Function                                                        View in the sign-off
-===========  ==============================================================  ====================
+===========  ==============================================================  ======================
 rgc_pair     RGC signal arm, replica arm and the Cpd dummy in one cell       drawn, extracted
-shaper1      active-feedback pair, first complex pole pair                   drawn, extracted
-shaper2      active-feedback pair, second complex pole pair                  schematic
-gain         two-pair gain stage, two real poles                             schematic
+shaper1      active-feedback pair, first complex pole pair, trim banks       drawn, extracted
+shaper2      active-feedback pair, second complex pole pair, trim banks      schematic
+gain         two-pair gain stage, two real poles, trim banks                 schematic
+trim_cap     binary-weighted nmos shaping capacitor, 5 bits                  in the cells above
+taucal_osc   replica relaxation oscillator of the shaping R·C, 5-bit trim    schematic
+taucal       calibration logic with its clock receiver and gate              RTL, stock flow routed
 buffer       nmos source followers into the outputs                          schematic
 offset_loop  pmos sense pair, integrator, sinks at both RGC outputs          schematic
 input_clamp  pmos path for the photocurrent before the references arrive     schematic
 bias         mirrors from the two reference pins                             schematic
-===========  ==============================================================  ====================
+===========  ==============================================================  ======================
 
 2. Ports and interface
 ======================
@@ -60,9 +69,34 @@ outp       output     shaped pulse, positive side, 50 fF load
 outn       output     shaped pulse, negative side, 50 fF load
 iref_n     input      reference current for the nmos sink line, drawn from vdd
 iref_p     input      reference current for the pmos line and the shaping chain's sinks
+trim0..4   input      shaping trim code, trim0 the LSB, high at vdd adds capacitance
 vdd        supply     1.14 to 1.26 V
 vss        supply     ground
 =========  =========  ==========================================================
+
+The calibrated mode adds taucal_osc and the calibration logic (rtl/taucal.sv
+with rtl/taucal_top.sv). Beside the ports of `frontend`, the top that joins
+them has the ports in the following table; the logic drives trim0 to trim4
+and the oscillator's enable. This joined top is not netlisted as one cell:
+the analog cells are SPICE and the logic is RTL routed on its own.
+
+============  =========  ==========================================================
+Port          Direction  Function
+============  =========  ==========================================================
+clk_ref       input      link reference clock, 125 MHz ± 100 ppm, CMOS levels on dvdd
+rst_n         input      asynchronous reset, low active; calibration starts after it rises
+trim_force    input      override: while high the code is trim_in and no calibration runs
+trim_in[4:0]  input      code used under trim_force
+trim_out[4:0] output     code in use (trim0 to trim4 of the front end)
+cal_done      output     calibration finished and the code held
+cal_error     output     calibration refused; the middle code (16) is held
+dvdd, dvss    supply     the logic's and the clock receiver's own supply, 1.14 to 1.26 V
+============  =========  ==========================================================
+
+There is no power-down input. The front end draws its power whenever vdd
+and the references are present; the oscillator draws nothing outside
+calibration, and the logic's clock stops at its receiver once the code is
+held.
 
 2.2 Reference currents
 ----------------------

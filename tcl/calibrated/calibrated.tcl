@@ -82,7 +82,7 @@ proc calibrated::simulate {folder bench code {params {}} {post ""}} {
     ngspice::run $run [file join $run run.sp] "$bench at code $code"
     set text [slurp [file join $run run.log]]
     if {$post ne ""} {
-        append text "\n" [exec tclsh [file join $root tcl post $post.tcl] $run]
+        append text "\n" [exec env SIGNOFF_DIR=$run tclsh [file join $root tcl post $post.tcl] $run]
     }
     return $text
 }

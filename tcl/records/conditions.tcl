@@ -41,7 +41,14 @@ proc main {} {
     foreach corner $crossings {
         record::queue offset_$corner offset $corner $out/offset_$corner --samples 30
     }
-    set results [record::run]
+    # A sampled run that misses a row exits with 1; its values.csv still
+    # holds the spread, and a run without one fails below.
+    set results [record::run failed]
+    dict for {key message} $failed {
+        if {![string match offset_* $key]} {
+            error "$key: $message"
+        }
+    }
 
     # power
     set rows {}

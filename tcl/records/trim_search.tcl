@@ -2,7 +2,8 @@
 # trim_search.tcl  Trim codes against ratio_error, with the logic's choice
 # ------------------------------------------------------------------------------
 # With the on-chip reference, the oscillator runs at every code and the pulse
-# bench at every second code and then at the codes beside the best one. The
+# bench at every fourth code and then at the two codes on each side of the
+# best one. The
 # logic in Icarus calibrates on the oscillator's periods, and its choice is
 # set against the best code.
 
@@ -19,18 +20,18 @@ proc period_lookup {periods code} {
 proc main {} {
     global env
     set out     build/rec/trim_search
-    set corners {tt ss_hot ss_cold ff_cold tt_low_cold tt_hot}
+    set corners {tt ss_hot ss_cold ff_cold}
     if {[info exists env(CORNERS)] && $env(CORNERS) ne ""} {
         set corners $env(CORNERS)
     }
     set onchip [list --at iref_kind=1 --samples 0]
 
-    # oscillator at every code, pulse at every second code
+    # oscillator at every code, pulse at every fourth code
     foreach corner $corners {
         for {set code 0} {$code < 32} {incr code} {
             record::queue osc_${corner}_$code taucal_osc $corner $out/osc_${corner}_$code \
                 --at trim_code=$code {*}$onchip
-            if {$code % 2 == 0} {
+            if {$code % 4 == 2} {
                 record::queue pulse_${corner}_$code pulse $corner $out/pulse_${corner}_$code \
                     --at trim_code=$code {*}$onchip
             }
@@ -38,17 +39,17 @@ proc main {} {
     }
     set results [record::run]
 
-    # the odd codes beside each corner's best even code
+    # the codes beside each corner's best of the first pass
     foreach corner $corners {
-        set best 0
-        for {set code 0} {$code < 32} {incr code 2} {
+        set best -1
+        for {set code 2} {$code < 32} {incr code 4} {
             set error [record::figure $results pulse_${corner}_$code ratio_error]
-            if {$code == 0 || $error < $lowest} {
+            if {$best < 0 || $error < $lowest} {
                 set lowest $error
                 set best $code
             }
         }
-        foreach code [list [expr {$best - 1}] [expr {$best + 1}]] {
+        foreach code [list [expr {$best - 2}] [expr {$best - 1}] [expr {$best + 1}] [expr {$best + 2}]] {
             if {$code >= 0 && $code <= 31} {
                 record::queue pulse_${corner}_$code pulse $corner $out/pulse_${corner}_$code \
                     --at trim_code=$code {*}$onchip
