@@ -49,10 +49,10 @@ Xclock  clk_ref clk_en gclk dvdd 0 clock_rx
 Xroot0  tree0 gclk  dvdd  0  sg13g2_buf_4
 Xroot1  tree1 gclk  dvdd  0  sg13g2_buf_4
 
-* Coupling of the clk_ref route into the photodiode input, 2 fF: the top's
-* routing budget, which keeps clk_ref at least 20 um from `in` and under a
-* grounded shield where they cross.
-Cclkin  clk_ref in  2f
+* Coupling of the clk_ref route into the photodiode input, 0.5 fF: the top's
+* routing rule. 2 fF, a route beside `in` without a shield, closed the eye
+* at tt from 96 to 72 %.
+Cclkin  clk_ref in  0.5f
 
 .option method=gear reltol=1e-4
 

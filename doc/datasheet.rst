@@ -14,7 +14,7 @@ bandgap over a precision resistor and the shaping trim sits at its middle
 code. In the calibrated mode the references come from an on-chip bandgap
 over rppd, and after reset a calibration sets the shaping time constants
 from a replica oscillator counted against the link's reference clock
-(section 3).
+(section 9).
 
 The input is a regulated-cascode common-gate (RGC) stage, which isolates the
 shaping network from the photodiode capacitance Cpd. A matched replica RGC,

@@ -188,4 +188,28 @@ test eye-3.3 {post script with a pattern that is not the stimulus} -setup {
     removeDirectory eye_pattern
 } -match glob -result {1 {} {post/eye: eye.dat: stimulus: input current * at bit 200 *}}
 
+test eye-3.4 {a photocurrent scale that the file does not carry is caught} -setup {
+    set folder [makeDirectory eye_gain]
+    write_eye_file [file join $folder eye.dat]
+    set ::env(SIGNOFF_PD_GAIN) 5
+} -body {
+    lassign [synthetic::post eye $folder] code output errors
+    list $code $output $errors
+} -cleanup {
+    unset ::env(SIGNOFF_PD_GAIN)
+    removeDirectory eye_gain
+} -match glob -result {1 {} {post/eye: eye.dat: stimulus: input current * at bit *}}
+
+test eye-3.5 {a garbled photocurrent scale fails} -setup {
+    set folder [makeDirectory eye_gain_bad]
+    write_eye_file [file join $folder eye.dat]
+    set ::env(SIGNOFF_PD_GAIN) 5x
+} -body {
+    lassign [synthetic::post eye $folder] code output errors
+    list $code $output $errors
+} -cleanup {
+    unset ::env(SIGNOFF_PD_GAIN)
+    removeDirectory eye_gain_bad
+} -result {1 {} {post/eye: pd_gain '5x' is not a positive number}}
+
 cleanupTests

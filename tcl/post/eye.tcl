@@ -22,6 +22,17 @@ proc main {} {
     set output [wave::column $data vdiff]
     set input  [wave::column $data iin]
     set vint   [wave::column $data vint]
+
+    # The overload record scales the photocurrent (deck parameter pd_gain),
+    # so the pattern is checked at its own amplitude.
+    set gain 1.0
+    if {[info exists ::env(SIGNOFF_PD_GAIN)] && $::env(SIGNOFF_PD_GAIN) ne ""} {
+        set gain $::env(SIGNOFF_PD_GAIN)
+        if {![string is double -strict $gain] || $gain <= 0} {
+            error "pd_gain '$gain' is not a positive number"
+        }
+        set input [lmap value $input {expr {$value / $gain}}]
+    }
     if {[catch {stimulus::check $times $input $bits $start} message]} {
         error "[file tail $path]: $message"
     }

@@ -32,7 +32,7 @@ proc spread {out} {
 proc main {} {
     set out       build/rec/conditions
     set crossings {ff_hot_wcs ss_cold_bcs ff_hot_bcs sf_cold fs_cold tt_hot}
-    set supplies  {tt tt_low_cold tt_high_cold tt_hot tt_high_hot}
+    set supplies  {tt tt_low_cold tt_high_cold tt_high_hot}
     set locked    {ss_hot ss_cold ff_cold}
 
     foreach corner [concat $supplies $locked $crossings] {

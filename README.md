@@ -223,15 +223,21 @@ off. `SIGNOFF OPEN` means that every failure stands in signoff/pending.
 | Command | What it does |
 |---|---|
 | `make setup` | installs the distribution packages and checks the machine's tools |
-| `make` | runs the pole fit, draws the core, then every bench at the typical corner, and prints the results table with limits and status |
+| `make` | runs the pole fit, draws the core, then the benches ac, pulse, noise, eye, offset, power, loop, rgc and pdref at the typical corner (about 15 min of one core a bench set, the eye 7 min of it), prints the results table with limits and status, and ends with a verdict line; `JOBS=N` sets the simulations at a time (default 4) |
 | `make gds` | draws rgc_pair and shaper1 into build/gds |
 | `make test` | regenerates the generated files and compares them, runs the tcltest suite, draws the core, runs `signoff run` on every configuration in signoff/ except records.toml, and prints signoff/pending |
 | `make plots` | draws the datasheet's curves (pulse, eye, transimpedance, noise density) from the runs of `make`, and the pictures of the drawn cells |
 | `make tables` | writes the datasheet's characteristics and model tables (doc/characteristics.rst, doc/model_tables.rst) from the sign-off runs in build/signoff and the model record |
 | `make operating-points` | node levels and saturation margins at the four corners |
-| `make sweep-photocurrent` | offset and loop headroom for 0 to 50 uA DC photocurrent, tt and ss_cold |
+| `make sweep-photocurrent` | offset and loop headroom for 0 to 50 uA DC photocurrent at the four corners |
+| `make conditions` | offset rows (30 samples) at the crossings and power over supply, temperature and the crossings |
+| `make overload` | RZ PRBS7 at 200 uA peak at tt, ss_cold and ff_cold, with the integrator drift |
+| `make trim-search` | calibrated mode: the oscillator at every code, the pulse at every fourth code and around the best, the logic's choice against the best code, and calibration at one temperature end with operation at the other |
+| `make calibrated-crossings` | calibrated mode at the six crossings: trim, transimpedance and noise at the chosen code |
+| `make logic` | the calibration logic's self-checking testbench and reset test in Icarus |
+| `make flow` | the calibration logic with its clock gate through the kit's stock OpenROAD flow |
 | `make powerup` | supply ramp with late reference currents and 40 uA photocurrent, tt and ss_cold |
-| `make sweep-iref` | pulse and ac benches at 0.95, 1 and 1.05 times the reference law, every corner and crossing |
+| `make sweep-iref` | pulse and ac benches with the precision law at 0.95, 1 and 1.05, the on-chip law and a constant current, every corner and crossing |
 | `make noise-budget` | noise by device and block at ss_hot, Cpd 0.4 pF |
 | `make crossings` | `signoff run signoff/crossings.toml`, then its figures as a table |
 | `make model-long` | PRBS15 and the timing penalty curve on the model at the four corners, and its figure |
@@ -239,8 +245,9 @@ off. `SIGNOFF OPEN` means that every failure stands in signoff/pending.
 | `make monte-carlo` | process and mismatch Monte Carlo of the pulse rows with the kit's statistical libraries (SAMPLES, default 200) |
 
 CI runs `.ci/run`, which calls tools/setup.sh and `make test`. The record
-targets run outside CI. They use signoff/records.toml, run at most two
-simulations at a time and write their tables to build/rec/NAME/table.txt.
+targets run outside CI. They use signoff/records.toml, run JOBS simulations
+at a time (the Monte Carlo twice that) and write their tables to
+build/rec/NAME/table.txt.
 
 ## 7. Files
 
@@ -258,6 +265,9 @@ simulations at a time and write their tables to build/rec/NAME/table.txt.
 | tcl/datasheet/ | results table, datasheet tables and plot data |
 | tcl/common/ | batch ngspice run with its log checked |
 | tcl/post/ | bench post scripts |
+| rtl/ | calibration logic and its top with the clock receiver and gate |
+| tb/ | the logic's self-checking testbench, reset test and trim-search harness |
+| flow/ | stock OpenROAD flow script, settings and constraints of the logic |
 | tcl/records/ | record scripts behind the record targets |
 | fit/ | chain poles measured on the blocks, generated pole table and report |
 | signoff/ | sign-off configurations, locked limits and the pending list |
