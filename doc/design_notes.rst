@@ -295,51 +295,87 @@ Oscillator comparator in triode
 3.1 Offset loop over DC photocurrent
 ------------------------------------
 
-`make sweep-photocurrent` on commit d6ad26f (schematic, nominal devices)
-steps the DC photocurrent from 0 to 50 uA at tt and ss_cold. The offset and
-the headroom of the loop at tt are listed in the following table (drain
-currents of the injection pair, VDS - VDsat in mV of the injection pair and
-of the sense device on vint, and the voltage across the two tail resistors).
+`make sweep-photocurrent` (schematic, nominal devices, run on the circuits
+of the commit that adds this note) steps the DC photocurrent from 0 to
+50 uA at the four corners. The offset and the headroom of the loop at 0, 25
+and 50 uA are listed in the following table (drain currents of the
+injection pair, VDS - VDsat in mV of the injection pair and of the sense
+device on vint).
 
-=========  ===========  ================  =========  =========  ===  ===  ========  =======  =======  =======
-I_pd (uA)  Offset (mV)  vint - vref (mV)  I_M5 (uA)  I_M6 (uA)  M5   M6   M2 sense  si (mV)  sr (mV)  Verdict
-=========  ===========  ================  =========  =========  ===  ===  ========  =======  =======  =======
-0          0.29         -0.4              26.0       26.1       640  639  292       215      215      met
-5          0.58         14.5              29.0       24.4       632  639  277       223      218      met
-10         0.87         29.2              32.1       22.6       624  638  262       231      222      met
-15         1.16         43.7              35.2       21.0       617  637  248       239      225      met
-20         1.45         58.0              38.3       19.3       608  636  233       247      229      met
-25         1.75         72.4              41.4       17.7       600  635  219       255      233      met
-30         2.07         86.7              44.5       16.0       592  633  204       264      237      met
-35         2.39         101.1             47.7       14.5       583  631  190       273      241      met
-40         2.72         115.7             50.9       12.9       574  629  175       282      245      met
-45         3.08         130.4             54.1       11.4       565  626  160       291      250      met
-50         3.45         145.4             57.4       9.9        555  623  145       301      255      met
-=========  ===========  ================  =========  =========  ===  ===  ========  =======  =======  =======
+=======  =========  ===========  ================  =========  =========  ===  ===  ========
+Corner   I_pd (uA)  Offset (mV)  vint - vref (mV)  I_M5 (uA)  I_M6 (uA)  M5   M6   M2 sense
+=======  =========  ===========  ================  =========  =========  ===  ===  ========
+tt       0          0.32         -0.3              23.9       24.0       660  660  317
+tt       25         1.07         58.9              38.9       14.9       634  653  257
+tt       50         1.99         122.2             54.9       6.8        598  636  193
+ss_hot   0          0.17         -0.2              23.2       23.2       529  529  191
+ss_hot   25         1.06         70.1              38.3       14.3       497  520  121
+ss_hot   50         2.36         144.5             54.4       6.5        454  500  45
+ss_cold  0          0.08         -0.0              21.1       21.2       649  649  215
+ss_cold  25         0.57         55.2              35.9       11.7       624  644  160
+ss_cold  50         1.25         119.6             52.0       3.7        585  625  95
+ff_cold  0          0.48         -0.5              24.2       24.4       798  798  433
+ff_cold  25         1.14         47.6              39.0       15.1       777  793  385
+ff_cold  50         1.96         99.6              54.7       6.8        747  781  333
+=======  =========  ===========  ================  =========  =========  ===  ===  ========
 
-The same sweep at ss_cold is listed in the following table.
+The systematic offset stays within 2.4 mV up to 50 uA, against 3.2 to 8.5 mV
+before the loop's gain was raised, and every injection and sense device
+stays saturated; the smallest margin is the sense device's 45 mV at ss_hot
+and 50 uA. With mismatch the offset_photocurrent_max row adds the spread
+(about 1.1 to 1.3 mV sigma).
 
-=========  ===========  ================  =========  =========  ===  ===  ========  =======  =======  =======
-I_pd (uA)  Offset (mV)  vint - vref (mV)  I_M5 (uA)  I_M6 (uA)  M5   M6   M2 sense  si (mV)  sr (mV)  Verdict
-=========  ===========  ================  =========  =========  ===  ===  ========  =======  =======  =======
-0          0.08         -0.1              23.6       23.6       623  623  186       212      212      met
-5          0.32         14.2              26.6       21.8       616  623  171       220      215      met
-10         0.56         28.3              29.6       20.0       608  623  157       229      219      met
-15         0.81         42.2              32.7       18.3       600  622  143       237      222      met
-20         1.07         56.1              35.8       16.5       592  621  129       245      225      met
-25         1.35         70.0              38.9       14.8       583  620  115       254      229      met
-30         1.64         84.0              42.0       13.2       575  619  101       263      233      met
-35         1.95         98.1              45.1       11.5       566  617  86        272      237      met
-40         2.31         112.5             48.3       9.9        557  615  72        282      242      met
-45         2.71         127.2             51.5       8.4        547  613  57        292      247      met
-50         3.21         142.4             54.8       6.9        536  609  41        303      253      met
-=========  ===========  ================  =========  =========  ===  ===  ========  =======  =======  =======
+3.1.1 Offset and power at the crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The offset stays within 3.5 mV from 0 to 50 uA, and every injection and
-sense device stays saturated, the sense device by 41 mV at 50 uA and
-ss_cold. With 30 mismatch samples the offset row holds 5.5 to 6.1 mV dark
-and the own row 5.9 to 6.7 mV at the data mean over the four corners (run
-of the README).
+`make conditions` runs the offset bench with 30 mismatch samples at the six
+crossings and the power bench over supply and temperature (records
+configuration, drawn core extracted, on the circuits of the commit that adds
+this note). The offsets (mean - 3 sigma / mean + 3 sigma, mV) are listed in
+the following table.
+
+===========  ============  ============  ============  ======
+Corner       Dark          Data mean     50 uA         Rows
+===========  ============  ============  ============  ======
+ff_hot_wcs   -3.40 / 7.37  -2.66 / 8.18  1.00 / 13.15  missed
+ss_cold_bcs  -4.14 / 3.91  -3.93 / 4.11  -3.09 / 5.08  met
+ff_hot_bcs   -3.28 / 5.40  -2.71 / 6.01  -0.23 / 9.31  met
+sf_cold      -4.76 / 4.66  -4.55 / 4.87  -3.60 / 6.04  met
+fs_cold      -4.10 / 4.39  -3.85 / 4.63  -2.74 / 6.02  met
+tt_hot       -4.29 / 4.85  -3.87 / 5.27  -2.03 / 7.51  met
+===========  ============  ============  ============  ======
+
+At ff, 1.14 V, 85 C with wcs passives the offset at 50 uA misses (13.15 mV
+against 10 mV). A nominal sweep there gives 2.1 mV dark and 7.1 mV at
+50 uA with vint - vref 123 mV and the sense device 96 mV in saturation, so
+the sense stage's gain, not headroom, runs short: about 25 against 73 at
+tt. The locked corners and the other crossings hold; the miss is listed in
+signoff/pending.
+
+The power over supply and temperature is listed in the following table.
+The specification's row is judged at tt, 1.20 V, 27 C.
+
+============  ==========
+Corner        Power (mW)
+============  ==========
+tt            9.80
+tt_low_cold   8.10
+tt_high_cold  9.34
+tt_high_hot   11.43
+ss_hot        9.67
+ss_cold       7.78
+ff_cold       9.72
+ff_hot_wcs    10.24
+ss_cold_bcs   9.09
+ff_hot_bcs    11.80
+sf_cold       7.98
+fs_cold       8.23
+tt_hot        10.01
+============  ==========
+
+The highest figure is 11.80 mW at ff, 1.26 V, 85 C with bcs passives, and
+tt at 1.26 V and 85 C gives 11.43 mW, both above 11 mW; at 1.20 V and 27 C
+the power is 9.80 mW.
 
 3.2 Power-up
 ------------
