@@ -155,6 +155,43 @@ and the 0.3 pF dummy, and stays within the pdref_rejection row of section 4.
 A `pdref` returned to vss instead gives about 25 µA at 1 GHz for 10 mV on the
 cathode net and fails that row.
 
+2.5 Integration
+---------------
+
+The facts that the chip around the front end needs are listed below. Each
+names the run that gave it; the runs are on the circuits of this release
+unless stated.
+
+- The input node `in` sits at 0.336 V (ss_cold) to 0.491 V (ff_cold) with
+  the photodiode dark (`make operating-points`, schematic).
+- Every testbench ties the photodiode's cathode net, and with it `pdref`, to
+  vdd, which reverse-biases the photodiode by 0.7 to 0.9 V. Other cathode
+  levels were not simulated.
+- The mean photocurrent may range from 0 to 50 µA. The offset at 50 µA is a
+  row of its own (offset_photocurrent_max, section 4). RZ PRBS7 at 200 µA
+  peak (mean 50.4 µA) still gives no bit error and an opening of 97.7 to
+  98.9 % at tt, ss_cold and ff_cold, with the integrator drifting 0.82 to
+  1.18 mV over the window (`make overload`, extracted core).
+- The supply testbench applies 10 mV on vdd from 10 MHz to 1 GHz with a
+  quiet cathode net; the input-referred current stays within the
+  supply_rejection row of section 4.
+- The reference pins sit at 0.45 to 0.58 V (iref_n) and 0.37 to 0.46 V
+  (iref_p) over the locked corners (offset testbench at its operating point,
+  schematic), so a reference source must keep its output current from
+  0.35 V up to vdd.
+- Power over supply and temperature is given in section 3.
+- The output common mode range that the limiting amplifier must accept is
+  0.37 to 0.60 V (0.373 V at ss_cold, 0.593 V at ff, 1.26 V, 85 °C with bcs
+  passives), and each output swings by half the differential pulse, at
+  most about ±0.06 V, around it. An nmos-input stage on 1.14 V cannot take
+  the low end of that range.
+- The drawn cells carry their ports as labels, which the LVS of
+  signoff/core.toml matches by name. Their placement is not fixed for a
+  top, no LEF is provided, and the joined top is not drawn.
+- The clk_ref route must couple at most 0.5 fF into `in` (a shield or
+  20 µm of spacing); 2 fF closed the calibrated eye at tt from 96 to 72 %
+  (cal_eye testbench).
+
 3. Operating conditions
 =======================
 
@@ -174,11 +211,18 @@ Pulse width at half amplitude          0.4             ns
 Pulse edges                            50              ps
 Mean photocurrent              0               50      µA
 Load, each output                      50              fF
+Reference clock clk_ref                125             MHz
+dvdd                           1.14    1.20    1.26    V
 =============================  ======  ======  ======  =====
 
-The mean photocurrent range comes from `make sweep-photocurrent` on commit
-d6ad26f (schematic, tt and ss_cold), where the offset stayed below 3.5 mV
-with every injection and sense device saturated at 50 µA.
+The power row is judged at tt, 1.20 V, 27 °C (9.80 mW). Over supply and
+temperature it rises to 11.43 mW at tt, 1.26 V, 85 °C and 11.80 mW at ff,
+1.26 V, 85 °C with bcs passives (`make conditions`, extracted core), above
+the 11 mW that the specification states at the typical corner.
+
+The mean photocurrent range comes from `make sweep-photocurrent`
+(schematic, the four corners), where the systematic offset stayed below
+2.4 mV with every injection and sense device saturated at 50 µA.
 
 The locked corners pair process, supply, temperature and passives as listed
 in the following table.
@@ -281,20 +325,26 @@ below.
 
 rgc_pair and shaper1 are drawn by Magic Tcl scripts from the kit's device
 generators, followed by a KLayout pass that adds the resistor marks. The two
-RGC arms share interleaved rows with mirrored wiring, and shaper1 is two
-identical slices side by side whose pairs are drawn A B B A with dummies. The cell sizes in the following table were read
-from the bounding box of each top cell in build/gds (after `make gds`) with
-KLayout's Python module under `$PYTHON_EXE`. The device counts come from the
-LVS of `signoff run signoff/core.toml`, which reports the same areas.
+RGC arms share interleaved rows with mirrored wiring, and their extracted
+wiring agrees within 1 fF on in and inr and on sig and rep. shaper1 is two
+identical slices side by side whose pairs are drawn A B B A with dummies;
+each slice's input tails share one interleaved row, and each slice carries
+its four trim banks. A substrate ring encloses every MOS row of both cells.
+The cell sizes in the following table were read from the bounding box of
+each top cell in build/gds (after `make gds`) with KLayout's Python module,
+and the device counts from `signoff extract signoff/core.toml`, where every
+finger is a device of its own.
 
-========  ==========  ===========  ==========  =======
-Cell      Width (µm)  Height (µm)  Area (µm²)  Devices
-========  ==========  ===========  ==========  =======
-rgc_pair  82.50       98.45        8122        24
-shaper1   46.10       84.60        3900        38
-========  ==========  ===========  ==========  =======
+========  ==========  ===========  ==========  ===========  =========
+Cell      Width (µm)  Height (µm)  Area (µm²)  MOS devices  Resistors
+                                               extracted    and caps
+========  ==========  ===========  ==========  ===========  =========
+rgc_pair  82.50       98.45        8122        63           23
+shaper1   51.70       215.05       11118       318          10
+========  ==========  ===========  ==========  ===========  =========
 
-The drawn cells are shown in the figures below.
+The drawn cells are shown in the figures below, each with a 10 µm scale
+bar.
 
 .. image:: rgc_pair_layout.png
 

@@ -74,7 +74,11 @@ proc calibrated::simulate {folder bench code {params {}} {post ""}} {
     variable root
     set header  [setting SIGNOFF_HEADER]
     set netlist [setting SIGNOFF_NETLIST]
-    set run [file join $folder ${bench}_$code]
+    set tag ""
+    foreach {name value} $params {
+        append tag _$name$value
+    }
+    set run [file join $folder ${bench}_$code$tag]
     file mkdir $run
     set channel [open [file join $run run.sp] w]
     puts $channel [deck $bench $code $header $netlist $params]
@@ -264,6 +268,21 @@ proc calibrated::trim {folder} {
         best_ratio_error [dict get $errors $best] \
         code_distance [expr {abs($code - $best)}] \
         pulse_runs [dict size $errors]
+
+    # The chain's other rows at the chosen code share this calibration, which
+    # keeps the oscillator runs to one set a corner.
+    foreach cpd {0.2p 0.4p} {
+        set tag [string map {. p} [string trimright $cpd p]]
+        set found [figures [simulate $folder ac $code [list cpd $cpd] ac]]
+        lappend figures zt_dbohm_$tag [figure $found zt_dbohm "ac at code $code, $cpd"]
+        set found [figures [simulate $folder noise $code [list cpd $cpd]]]
+        lappend figures in_rms_na_$tag [figure $found in_rms_na "noise at code $code, $cpd"]
+    }
+    set found [figures [simulate $folder eye_calibrated $code [list cpd 0.4p] eye]]
+    foreach name {opening_pct bit_errors errors_depressed width_0v_ui} {
+        lappend figures $name [figure $found $name "eye at code $code"]
+    }
+    lappend figures eye_drift_mv [figure $found int_drift_mv "eye at code $code"]
     return $figures
 }
 

@@ -45,10 +45,14 @@ namespace eval datasheet {
         cal_ratio_error  "Half-bit ratio error at the chosen code"        %.3f
         cal_ratio_spread "Half-bit ratio spread at the chosen code"       %.3f
         cal_isi          "Residual ISI at the chosen code"                %.2f
-        cal_transimpedance "Midband transimpedance at the chosen code"    %.1f
-        cal_noise        "Input-referred noise at the chosen code"        %.0f
+        cal_transimpedance_0p2 "Transimpedance at the chosen code, Cpd 0.2 pF" %.1f
+        cal_transimpedance_0p4 "Transimpedance at the chosen code, Cpd 0.4 pF" %.1f
+        cal_noise_0p2    "Input noise at the chosen code, Cpd 0.2 pF"     %.0f
+        cal_noise_0p4    "Input noise at the chosen code, Cpd 0.4 pF"     %.0f
         cal_eye          "Eye opening at the chosen code, clk_ref on"     %.1f
         cal_function     "Bit errors at 0 V at the chosen code, clk_ref on" %.0f
+        cal_eye_drift    "Integrator drift, calibrated eye window"        %.3f
+        osc_loop_delay   "Replica oscillator loop delay, share of period" %.2f
         osc_period       "Replica oscillator period at code 16"           %.1f
         osc_duty         "Replica oscillator duty cycle"                  %.1f
         osc_idle         "Replica oscillator supply current, disabled"    %.2f
