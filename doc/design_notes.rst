@@ -289,6 +289,14 @@ Oscillator comparator in triode
   delay changes little over the corners, so tracking holds; the row stays
   in signoff/pending with its best figure.
 
+Reference clock coupling closed the calibrated eye
+  The calibrated eye bench first coupled clk_ref into `in` by 2 fF, a
+  route beside the input without a shield. Each clock edge then injects
+  about 2.4 fC, and the eye at tt, Cpd 0.4 pF, closed from 96 to 72 %,
+  just above the 70 % row. The coupling is now a routing rule of the top,
+  at most 0.5 fF (a shield or 20 um of spacing), which the bench applies;
+  ss_cold then gives 89.4 % against 95.8 % with the clock absent.
+
 3. Records outside CI
 =====================
 
