@@ -14,7 +14,7 @@ bandgap over a precision resistor and the shaping trim sits at its middle
 code. In the calibrated mode the references come from an on-chip bandgap
 over rppd, and after reset a calibration sets the shaping time constants
 from a replica oscillator counted against the link's reference clock
-(section 9).
+(section 8).
 
 The input is a regulated-cascode common-gate (RGC) stage, which isolates the
 shaping network from the photodiode capacitance Cpd. A matched replica RGC,
@@ -254,7 +254,7 @@ transimpedance, which ranged from 0.72 GHz (ss_hot, Cpd 0.2 pF) to 0.76 GHz
 (ss_cold, Cpd 0.4 pF) in the same run. The bandwidth is set by the shaping
 target and is not a row. The offset rows draw device mismatch only, without
 a global process spread, with 30 samples at each corner. The process spread
-is covered by the record of section 8.
+is covered by the record of section 9.
 
 .. include:: characteristics.rst
 
@@ -350,7 +350,54 @@ bar.
 
 .. image:: shaper1_layout.png
 
-8. Limits of verification
+8. Calibrated mode
+==================
+
+8.1 Operation
+-------------
+
+In the calibrated mode both reference pins carry the current of an on-chip
+bandgap over rppd: 50 µA at 27 °C with the typical sheet, rising by
+1670 ppm/K, and inverse to the rppd sheet (benches/fixture_onchip.sp). Every
+shaping capacitor (shaper1, shaper2, the gain stage) is a trim bank of a
+fixed part and five binary parts, all nmos in inversion, and one code sets
+all of them. A unit is 1.6 % of its node at the middle code, so the time
+constants follow 1 + 0.016 (code − 16) from 0.74 to 1.24. An off part's
+channel is pulled to vdd through a pmos, where it is depleted, and never
+floats. The replica oscillator taucal_osc has a period set by the shaping
+load's rppd and an nmos capacitor of the shaping density, with its own bank
+at the same code, so its period follows the shaping R·C.
+
+After rst_n rises the logic waits 2500 reference cycles (20 µs at
+125 MHz) for the references to settle, enables the oscillator and proves
+that it runs (at least 32 edges in 512 cycles, up to 24 tries). It then
+finds the code by successive approximation from bit 4 to bit 0: each trial
+counts oscillator periods over 2048 cycles (16.4 µs) and keeps its bit when
+the count is at least 313. The final count must lie within 311 to 321
+(the target 316 ± one step). The target is the count of a 52.4 ns period,
+where the trim search at tt finds the best ratio rows (between codes 18 and
+19, about 3 % above the middle code's R·C). An end-stop code (0 or 31), a
+final count off the target or a dead oscillator ends in cal_error with the
+middle code held and cal_done low. Once done, the oscillator is disabled
+and the clock is gated at its receiver, so that only the receiver's input
+switches while data flows. A calibration takes about 122 µs at 125 MHz.
+With trim_force high the code is trim_in and no calibration runs; the
+precision-reference mode uses trim_force with trim_in = 16.
+
+8.2 Results
+-----------
+
+The calibrated rows of section 4.5 come from `signoff run
+signoff/calibrated.toml`, which calibrates at each locked corner with the
+oscillator on transistors and the logic in Icarus and then runs the chain at
+the chosen code. @@CALIBRATED@@
+
+8.3 Recalibration
+-----------------
+
+@@RECAL@@
+
+9. Limits of verification
 =========================
 
 The verdict of `signoff run signoff/frontend.toml` on commit d6ad26f is
@@ -386,8 +433,8 @@ Further limits apply to every figure in this datasheet:
   only, outside CI.
 - Every figure is simulated. Nothing has been measured on silicon.
 
-9. Comparison with published front ends
-=======================================
+10. Comparison with published front ends
+========================================
 
 The published front ends in the following table are compared by the figures
 their texts state. The figures of this front end are those of section 4 at
