@@ -6,7 +6,7 @@ TCLSH    ?= tclsh
 SIGNOFF  ?= signoff
 RECORDS  := signoff/records.toml
 CONFIGS  := $(filter-out %.limits.toml $(RECORDS),$(wildcard signoff/*.toml))
-BENCHES  := ac pulse noise eye offset power loop rgc pdref
+BENCHES  := ac pulse noise eye offset power loop rgc pdref supply trim_bank
 TYPICAL  := build/typical
 SAMPLES  ?= 200
 
@@ -30,15 +30,17 @@ setup:
 # ------------------------------------------------------------------ main job
 
 # Minutes of one core at tt for each bench, printed as the expected time.
-minutes.ac     := 0.3
-minutes.pulse  := 1.5
+minutes.ac     := 0.5
+minutes.pulse  := 2
 minutes.noise  := 0.1
-minutes.eye    := 5
+minutes.eye    := 7.5
 minutes.offset := 1.5
 minutes.power  := 0.1
-minutes.loop   := 0.2
+minutes.loop   := 0.3
 minutes.rgc    := 0.2
-minutes.pdref  := 0.3
+minutes.pdref  := 0.4
+minutes.supply := 0.3
+minutes.trim_bank := 1
 
 typical: fit gds
 	@mkdir -p $(TYPICAL)
@@ -47,6 +49,7 @@ typical: fit gds
 	        ac) m=$(minutes.ac);; pulse) m=$(minutes.pulse);; noise) m=$(minutes.noise);; \
 	        eye) m=$(minutes.eye);; offset) m=$(minutes.offset);; power) m=$(minutes.power);; \
 	        loop) m=$(minutes.loop);; rgc) m=$(minutes.rgc);; pdref) m=$(minutes.pdref);; \
+	        supply) m=$(minutes.supply);; trim_bank) m=$(minutes.trim_bank);; \
 	    esac; \
 	    echo "== bench $$bench at tt, about $$m min of one core"; \
 	    $(SIGNOFF) sim signoff/frontend.toml $$bench --corner tt -j $(JOBS) \

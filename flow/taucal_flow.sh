@@ -8,7 +8,7 @@
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
-work=${TAUCAL_FLOW_DIR:-$root/build/flow}
+work=${TAUCAL_FLOW_DIR:-${SIGNOFF_DIR:-$root/build}/flow}
 hooks=$work/hooks
 reports=$work/reports/ihp-sg13g2/taucal/base
 logs=$work/logs/ihp-sg13g2/taucal/base

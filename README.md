@@ -38,6 +38,17 @@ rppd sheet, each pair's w0 = sqrt(1 + L0)/tau moves less with the sheet than
 R*C does, which holds the half-bit ratios at the crossings of the
 specification's ranges.
 
+The shaping capacitors are trim banks (cells/trim_cap.sp): a fixed part and
+five binary parts whose channels are switched to vss or pulled to vdd, so
+that one 5-bit code scales every shaping time constant by
+1 + 0.016 (code − 16). In the precision-reference mode the code is 16 and
+the reference law below holds the rows. In the calibrated mode the
+references come from an on-chip bandgap over rppd, and after reset the
+calibration logic (rtl/taucal.sv) counts a replica oscillator of the shaping
+R·C (cells/taucal_osc.sp) against the 125 MHz link clock and sets the code
+by successive approximation. Its target is the count at which a trim search
+at the typical corner found the best ratio rows.
+
 The pulse at the typical corner is shown against the target in the figure
 below (drawn core extracted, run of `make` on the commit of section 3).
 
@@ -55,7 +66,21 @@ following table.
 | outp, outn | output | shaped differential pulse, 50 fF each |
 | iref_n | input | reference current for the nmos sink line, drawn from vdd |
 | iref_p | input | reference current for the pmos source line and the low-overdrive sink line of the shaping chain and buffer, drawn from vdd |
+| trim0 to trim4 | input | shaping trim code, trim0 the LSB; high at vdd adds capacitance |
 | vdd, vss | supply | 1.14 to 1.26 V |
+
+The calibrated mode's top joins `frontend`, taucal_osc and the logic
+(rtl/taucal_top.sv, with the clk_ref receiver and its clock gate as kit
+cells). It adds the ports in the following table; it is not netlisted as
+one cell.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk_ref | input | link reference clock, 125 MHz, CMOS levels on dvdd |
+| rst_n | input | asynchronous reset, low active; calibration starts after it rises |
+| trim_force, trim_in[4:0] | input | override: with trim_force high the code is trim_in |
+| trim_out[4:0], cal_done, cal_error | output | code in use, calibration finished, calibration refused (middle code held) |
+| dvdd, dvss | supply | the logic's and the receiver's own supply, 1.14 to 1.26 V |
 
 Both reference currents must follow one law within ±5 %: 50 uA at 27 C,
 rising by 1670 ppm/K and independent of the on-chip rppd sheet,
@@ -223,7 +248,7 @@ off. `SIGNOFF OPEN` means that every failure stands in signoff/pending.
 | Command | What it does |
 |---|---|
 | `make setup` | installs the distribution packages and checks the machine's tools |
-| `make` | runs the pole fit, draws the core, then the benches ac, pulse, noise, eye, offset, power, loop, rgc and pdref at the typical corner (about 15 min of one core a bench set, the eye 7 min of it), prints the results table with limits and status, and ends with a verdict line; `JOBS=N` sets the simulations at a time (default 4) |
+| `make` | runs the pole fit, draws the core, then the benches ac, pulse, noise, eye, offset, power, loop, rgc, pdref, supply and trim_bank at the typical corner (about 15 minutes of one core in all, 7.5 of them the eye), prints the results table with limits and status, and ends with a verdict line; `JOBS=N` sets the simulations at a time (default 4) |
 | `make gds` | draws rgc_pair and shaper1 into build/gds |
 | `make test` | regenerates the generated files and compares them, runs the tcltest suite, draws the core, runs `signoff run` on every configuration in signoff/ except records.toml, and prints signoff/pending |
 | `make plots` | draws the datasheet's curves (pulse, eye, transimpedance, noise density) from the runs of `make`, and the pictures of the drawn cells |
