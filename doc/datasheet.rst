@@ -101,8 +101,8 @@ held.
 2.2 Reference currents
 ----------------------
 
-Both reference pins must carry the same law within ±5 %,
-I = 50 µA × (1 + 0.5 (T / 300.15 K − 1)). This is the mean of a PTAT and a
+In the precision-reference mode both reference pins must carry the same
+law within ±5 %, I = 50 µA × (1 + 0.5 (T / 300.15 K − 1)). This is the mean of a PTAT and a
 temperature-constant current, each set by a bandgap over a precision
 resistor, so it does not follow the on-chip rppd sheet. Every testbench
 applies the law through the bias fixture (benches/fixture.sp). The law gives
@@ -114,10 +114,29 @@ Temperature (°C)  −40    27     85
 Reference (µA)    44.4   50.0   54.8
 ================  =====  =====  =====
 
-`make sweep-iref` scales both currents by 0.95 and 1.05 at the locked corners
-and the crossings on the extracted core. Every pulse and transimpedance row
-held there, and the lowest transimpedance was 62.3 dBΩ at ff, 1.26 V, 85 °C
-with bcs passives and 0.95 of the current (design notes, section 3.3).
+In the calibrated mode the pins carry an on-chip bandgap voltage over rppd
+(benches/fixture_onchip.sp): the same law with the typical sheet, inverse to
+the sheet otherwise (44.4, 50.0 and 54.9 µA at −40, 27 and 85 °C with the
+typical sheet, 45.5 µA at 27 °C with wcs passives).
+
+`make sweep-iref` runs the pulse and ac benches at the four locked corners
+and the six crossings, drawn core extracted and trim at code 16, with each
+of the reference laws in the following table, which gives the worst
+figures over the ten corners (design notes, section 3.3).
+
+=================  ===================  =================  ====================
+Reference law      Worst ratio_error    Lowest Zt (dBΩ)    Rows at code 16
+=================  ===================  =================  ====================
+precision, 0.95    0.057 (ss_cold_bcs)  63.0 (ff_hot_bcs)  met
+precision          0.065 (ss_cold_bcs)  63.9 (ff_hot_bcs)  met
+precision, 1.05    0.072 (ss_cold_bcs)  64.7 (ff_hot_bcs)  met
+bandgap over rppd  0.079 (ss_cold_bcs)  65.6 (ff_hot_bcs)  met, 0.001 of margin
+constant 50 µA     0.082 (ss_cold_bcs)  62.3 (ff_hot_bcs)  ratio_error missed
+=================  ===================  =================  ====================
+
+The precision law and the on-chip law meet the rows at the middle code; the
+on-chip law does so with almost no margin, which the calibrated mode
+(section 8) restores. A constant current does not meet them.
 
 2.3 Output and decision threshold
 ---------------------------------

@@ -406,53 +406,32 @@ thin-oxide devices, so both corners are within the limits. Without the
 input clamp the input reached 5.5 V at tt in the same record on commit
 1a31eba.
 
-3.3 Reference current tolerance
--------------------------------
+3.3 Reference laws and tolerance
+--------------------------------
 
-`make sweep-iref` on commit 1a31eba (drawn core extracted) scales both
-reference currents by 0.95, 1 and 1.05 and runs the pulse and ac benches at
-the locked corners and the crossings. The figures are listed in the
-following table.
+`make sweep-iref` (drawn core extracted, trim at code 16, on the circuits of
+the commit that adds this note) runs the pulse and ac benches at the four
+locked corners and the six crossings with both reference currents from one
+law of the fixture: the precision law at 0.95, 1 and 1.05 of its value, the
+on-chip law (a bandgap over rppd, inverse to the sheet) and a constant
+50 uA. The worst figures of each law over the ten corners are listed in the
+following table; the record prints every corner.
 
-===========  =====  ===========  ============  =======  ==========  =========  ====
-Corner       Scale  ratio_error  ratio_spread  isi (%)  Zt (dBOhm)  Peak (mV)  Rows
-===========  =====  ===========  ============  =======  ==========  =========  ====
-tt           0.95   0.028        0.021         3.34     66.3        55.1       met
-tt           1.00   0.036        0.020         3.41     67.2        61.8       met
-tt           1.05   0.044        0.019         3.41     67.9        68.6       met
-ss_hot       0.95   0.036        0.022         3.71     68.7        71.9       met
-ss_hot       1.00   0.022        0.020         3.74     69.5        80.0       met
-ss_hot       1.05   0.030        0.019         3.71     70.3        88.3       met
-ss_cold      0.95   0.028        0.021         4.81     70.5        85.7       met
-ss_cold      1.00   0.013        0.020         4.76     71.3        94.9       met
-ss_cold      1.05   0.020        0.018         4.63     72.0        104.3      met
-ff_cold      0.95   0.038        0.021         3.12     64.1        43.4       met
-ff_cold      1.00   0.046        0.019         3.21     65.0        48.8       met
-ff_cold      1.05   0.053        0.018         3.25     65.9        54.4       met
-ff_hot_wcs   0.95   0.061        0.020         3.31     68.5        68.4       met
-ff_hot_wcs   1.00   0.046        0.019         3.44     69.3        76.1       met
-ff_hot_wcs   1.05   0.031        0.018         3.49     70.1        83.9       met
-ss_cold_bcs  0.95   0.054        0.022         3.20     64.4        46.1       met
-ss_cold_bcs  1.00   0.062        0.020         3.19     65.3        51.8       met
-ss_cold_bcs  1.05   0.069        0.019         3.13     66.1        57.7       met
-ff_hot_bcs   0.95   0.046        0.021         2.34     62.3        35.3       met
-ff_hot_bcs   1.00   0.054        0.020         2.47     63.2        39.8       met
-ff_hot_bcs   1.05   0.062        0.019         2.54     64.0        44.5       met
-sf_cold      0.95   0.024        0.022         3.92     67.1        59.7       met
-sf_cold      1.00   0.028        0.021         3.96     67.9        66.8       met
-sf_cold      1.05   0.036        0.019         3.93     68.7        74.1       met
-fs_cold      0.95   0.038        0.022         3.90     67.0        58.4       met
-fs_cold      1.00   0.022        0.021         4.00     67.8        65.3       met
-fs_cold      1.05   0.027        0.019         4.01     68.6        72.4       met
-tt_hot       0.95   0.037        0.023         2.91     65.2        48.2       met
-tt_hot       1.00   0.036        0.022         3.04     66.0        54.1       met
-tt_hot       1.05   0.043        0.020         3.09     66.9        60.2       met
-===========  =====  ===========  ============  =======  ==========  =========  ====
+=========  =====  =================  ===========  =================  ===========  ============
+Law        Scale  Worst ratio_error  at           Lowest Zt (dBOhm)  at           Rows
+=========  =====  =================  ===========  =================  ===========  ============
+precision  0.95   0.057              ss_cold_bcs  63.0               ff_hot_bcs   met
+precision  1.00   0.065              ss_cold_bcs  63.9               ff_hot_bcs   met
+precision  1.05   0.072              ss_cold_bcs  64.7               ff_hot_bcs   met
+rppd       1.00   0.079              ss_cold_bcs  65.6               ff_hot_bcs   met
+constant   1.00   0.082              ss_cold_bcs  62.3               ff_hot_bcs   ratio missed
+=========  =====  =================  ===========  =================  ===========  ============
 
-The transimpedance at ff 1.26 V 85 C bcs with 0.95 of the current, 62.3 dBOhm,
-is the closest any figure comes to its limit. On the schematic before the
-core was drawn the same sweep missed the ratio row at ff 1.14 V 85 C wcs with
-0.95 of the current (0.088). The drawn core lowers r+ by about 0.03.
+With the trim at its middle code every row holds with the precision law at
++-5 % and with the on-chip law, which reaches 0.079 at ss, 1.26 V, -40 C
+with bcs passives against the row's 0.08. A constant current misses the
+ratio row there (0.082). The calibrated mode (section 3.13) removes the
+on-chip law's dependence on that margin.
 
 3.4 Noise by source
 -------------------
