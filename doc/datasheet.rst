@@ -144,10 +144,14 @@ on-chip law does so with almost no margin, which the calibrated mode
 The limiting amplifier must decide at 0 V differential. The offset loop holds
 the mean of the differential output there, so for RZ PRBS7 the zero level sits
 below 0 V by about a third of the pulse peak h(t_s). The eye testbench prints
-the levels in the following table beside its rows. They come from the same
-`signoff run signoff/frontend.toml` as section 4 (commit d6ad26f, rgc_pair and
-shaper1 extracted), except the common mode, which comes from
-`make operating-points` on commit d6ad26f (schematic, Cpd 0.3 pF, dark).
+the levels in the following table beside its rows. The pulse peak is that
+of the isolated 40 µA pulse that ends the eye pattern, riding on the RZ
+PRBS7 mean photocurrent (10.08 µA DC). The figures come from
+`signoff run signoff/frontend.toml` on commit d6ad26f (rgc_pair and shaper1
+extracted), before the trim banks, and were not rerun for this table; the
+common mode comes from `make operating-points` (schematic, Cpd 0.3 pF,
+dark), and the output range that the next stage must accept is given once,
+in section 2.5.
 
 ========================  ======  ======  ======  ====  ===================  ===================
 Figure                    Min     Typ     Max     Unit  Min at               Max at
@@ -258,8 +262,8 @@ ff_cold  ff       1.26     −40               bcs
 4. Electrical characteristics
 =============================
 
-Every figure below comes from the sign-off runs on commit d6ad26f, whose
-circuits are those of this release. In a configuration of kind models
+Every figure below comes from the sign-off runs of the CI run named in the
+README, on the circuits of this release. In a configuration of kind models
 signoff labels every row "on the schematic" even where it simulated the drawn
 cells from their layout, so the Source column is read from the netlists that
 each run actually used. The extraction of rgc_pair and shaper1 is C only. The
@@ -409,28 +413,43 @@ precision-reference mode uses trim_force with trim_in = 16.
 The calibrated rows of section 4.5 come from `signoff run
 signoff/calibrated.toml`, which calibrates at each locked corner with the
 oscillator on transistors and the logic in Icarus and then runs the chain at
-the chosen code. @@CALIBRATED@@
+the chosen code. The logic chose codes 18, 14, 14 and 22 at tt, ss_hot,
+ss_cold and ff_cold, against best codes of 18, 13, 12 and 24 in the trim
+search of the design notes (section 3.13), so the cal_code_distance row is
+missed at ss_cold and ff_cold and stays open. The ratio rows hold at the
+chosen codes (ratio_error 0.030 to 0.036 over the locked corners), and at
+five crossings the record gives 0.031 to 0.045 against 0.079 with the
+on-chip law at the middle code. The calibrated eye runs with clk_ref
+toggling at its receiver through 50 Ω with 100 ps edges and 0.5 fF into
+`in`; with 2 fF the eye at tt closed from 96 to 72 %.
 
 8.3 Recalibration
 -----------------
 
-@@RECAL@@
+Calibrated at −40 °C and run at 85 °C, and the reverse (ss, 1.14 V, wcs
+passives, the code kept), the pulse rows hold with ratio_error 0.034 and
+0.030 (`make trim-search`). No recalibration is needed over temperature; a
+calibration follows every reset.
 
 9. Limits of verification
 =========================
 
-The verdict of `signoff run signoff/frontend.toml` on commit d6ad26f is
-SIGNOFF PASS, and so are those of signoff/core.toml and
-signoff/crossings.toml. One item of the plan stays open in signoff/pending,
-as listed in the following table. It binds no locked row.
+The verdicts of the sign-off runs are named with the CI run in the README.
+The items in the following table stay open in signoff/pending.
 
-===============  ===========================================================================
-Item             Reason
-===============  ===========================================================================
-rgc_pole_budget  RGC input pair at 2.5 GHz on the extracted cell at Cpd 0.4 pF against the
-                 4 GHz budgeted; only twice the M1 current reaches 4 GHz, which fails the
-                 transimpedance row; three attempts are recorded in the design notes
-===============  ===========================================================================
+===============================  ================================================================
+Item                             Reason
+===============================  ================================================================
+rgc_pole_budget                  RGC input pair at 2.5 GHz at Cpd 0.4 pF against 4 GHz; binds no
+                                 locked row; three attempts in the design notes
+osc_loop_delay                   replica oscillator loop delay 2.1 to 3.6 % of the period against
+                                 1 %; tracking within ±1.5 % holds
+cal_code_distance                chosen code two steps from the best at ss_cold and ff_cold
+rgc_output_trim                  the RGC output capacitance is not trimmed
+calibrated_model_agreement       the model is not compared with the transistors at the chosen code
+offset_crossing_50ua             offset at 50 µA 13.2 mV at ff, 1.14 V, 85 °C, wcs (a record)
+calibrated_crossings_record      the calibrated record at the crossings ran with failures
+===============================  ================================================================
 
 Further limits apply to every figure in this datasheet:
 
@@ -448,8 +467,12 @@ Further limits apply to every figure in this datasheet:
   not of the transistors.
 - The reference currents come from the bias fixture, an ideal source of the
   law in section 2.2. Their generator is not part of the front end.
-- The mean photocurrent sweep and the power-up record ran at tt and ss_cold
-  only, outside CI.
+- The power-up record ran at tt and ss_cold only, outside CI, on the
+  circuits before the trim banks. The Monte Carlo, the sweep over Cpd and
+  photocurrent and the PRBS15 model record were not rerun on the circuits
+  with the trim banks; their figures are those of commit d6ad26f.
+- The curves of section 5 were drawn on commit d6ad26f, before the trim
+  banks, and were not redrawn.
 - Every figure is simulated. Nothing has been measured on silicon.
 
 10. Comparison with published front ends

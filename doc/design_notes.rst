@@ -1102,6 +1102,64 @@ slicer at 0 V decides every one of the 32767 bits right over 0.75 to
 the transistors' (model_agreement). The transistors' eye in the sign-off run
 reads 95.8 to 97.5 % on the shorter PRBS7 pattern.
 
+3.13 Calibrated mode: trim search, temperature swap and crossings
+-----------------------------------------------------------------
+
+`make trim-search` (drawn core extracted, on-chip reference, on the circuits
+of the commit that adds this note) runs the oscillator at every code and
+the pulse bench at every fourth code and then around the best, at the four
+locked corners; the logic in Icarus calibrates on the oscillator's periods.
+Its choice against the best code is listed in the following table.
+
+=======  ======  =========  ====  ================  ========
+Corner   Chosen  cal_error  Best  Best ratio_error  Distance
+=======  ======  =========  ====  ================  ========
+tt       18      0          18    0.0296            0
+ss_hot   14      0          13    0.0270            1
+ss_cold  14      0          12    0.0176            2
+ff_cold  22      0          24    0.0254            2
+=======  ======  =========  ====  ================  ========
+
+At ss_cold and ff_cold the chosen code lies two steps from the best, so the
+cal_code_distance row misses there. The chain's best code moves about 1.4
+times as far as the replica's R*C, because the RGC output pole is not
+trimmed and the on-chip law leaves L0, and with it w0 and Q, following the
+sheet. The ratio rows still hold at the chosen code (ratio_error 0.030 and
+0.036 there). The one attempt so far is the target itself, taken from tt;
+a trim law with a gain above one (more capacitance a step in the chain
+than in the replica) or a refit of the network for the calibrated window
+are the next ones. At tt the ratio_error runs from 0.121 at code 0 through
+0.030 at code 18 to 0.106 at code 30; the oscillator's period steps by
+1.5 to 1.7 % a code over the span.
+
+Calibrated at one temperature end and run at the other (ss, 1.14 V, wcs,
+the code kept), the pulse rows hold: calibrated at -40 C and run at 85 C
+gives ratio_error 0.034, and the reverse 0.030. No recalibration is needed
+over temperature.
+
+`make calibrated-crossings` calibrated at the six crossings. Its trim bench
+failed at every crossing in the record (the records configuration lacks the
+kit's standard-cell netlist, which the calibrated eye needs), and at fs_cold
+the oscillator's transient failed to converge at code 16 (timestep too
+small); the record is kept as it ran. The pulse runs that completed before
+the eye give the figures below (ratio_error at the chosen code and the best
+of those run; transimpedance and noise at Cpd 0.4 pF from the record's own
+ac and noise runs at the chosen code).
+
+===========  ======  ===========  ====  ==========  ==========
+Crossing     Chosen  ratio_error  Best  Zt (dBOhm)  Noise (nA)
+===========  ======  ===========  ====  ==========  ==========
+ff_hot_wcs   11      0.031        11    68.4        444
+ss_cold_bcs  26      0.031        27    67.3        387
+ff_hot_bcs   22      0.045        24    65.6        476
+sf_cold      19      0.031        18    68.2        382
+fs_cold      failed  -            -     -           -
+tt_hot       18      0.034        18    66.5        464
+===========  ======  ===========  ====  ==========  ==========
+
+With the on-chip law the worst ratio_error over these crossings falls from
+0.079 at code 16 to 0.045 at the chosen code.
+
 4. Schematic conventions
 ========================
 

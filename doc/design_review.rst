@@ -514,11 +514,16 @@ findings are listed in the following table.
 8. Status
 =========
 
-Figures above come from the sign-off runs on commit d6ad26f named in the
-README and from the records named in the design notes. Every locked row is
-met on the extracted core at the four corners, model_agreement included,
-and `signoff run` gives SIGNOFF PASS for signoff/frontend.toml,
-signoff/core.toml and signoff/crossings.toml, with the three planted faults
-caught. The plan's 4 GHz budget for the RGC input pair is not met (about
-2.5 GHz at Cpd 0.4 pF); three attempts are recorded in the design notes,
-and the item stays in signoff/pending. It binds no locked row.
+The figures of sections 6 and 7 come from single bench runs and records
+named in the design notes, on the circuits of this release; the CI run of
+the release is named in the README. Every locked row is met on the
+extracted core at the four corners in the precision-reference mode at the
+middle code, model_agreement included. The calibrated mode meets its ratio,
+ISI, transimpedance, noise, eye and function rows at the four corners, but
+the logic's code lies two steps from the best one at ss_cold and ff_cold
+(T4 only partly repaired), and the oscillator's loop delay is 2.1 to 3.6 %
+of its period against the plan's 1 %. The offset at 50 uA misses at one
+crossing (ff, 1.14 V, 85 C, wcs, 13.2 mV, a record), and the RGC output
+pole is not trimmed. These items, the RGC input pair's 4 GHz budget, the
+model_agreement row in the calibrated mode and the failed parts of the
+calibrated crossing record stay in signoff/pending.
