@@ -33,13 +33,7 @@ proc main {} {
             [record::figure $results ac_${corner}_0.4p zt_dbohm])}]
         dict set figures in_rms_na [expr {max([record::figure $results noise_${corner}_0.2p in_rms_na],
             [record::figure $results noise_${corner}_0.4p in_rms_na])}]
-        set failed {}
-        dict for {name limit} $limits {
-            set value [dict get $figures $name]
-            if {($name eq "zt_dbohm" && $value < $limit) || ($name ne "zt_dbohm" && $value > $limit)} {
-                lappend failed $name
-            }
-        }
+        set failed [record::beyond $figures $limits]
         if {[llength $failed] > 0} {
             lappend missed "$corner: [join $failed {, }]"
         }

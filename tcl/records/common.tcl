@@ -155,6 +155,19 @@ proc record::figure {results key name} {
     return [dict get $figures $name]
 }
 
+# Names of the figures beyond their limits: zt_dbohm is a lower limit, every
+# other name an upper one.
+proc record::beyond {figures limits} {
+    set failed {}
+    dict for {name limit} $limits {
+        set value [dict get $figures $name]
+        if {($name eq "zt_dbohm" && $value < $limit) || ($name ne "zt_dbohm" && $value > $limit)} {
+            lappend failed $name
+        }
+    }
+    return $failed
+}
+
 # ------------------------------------------------------------------ tables
 
 # Formats a reStructuredText simple table from a header list and rows.

@@ -49,13 +49,7 @@ proc main {} {
                 [record::figure $results ac_${tag}_0.4p zt_dbohm])}]
             set peak [record::figure $results pulse_$tag peak_mv_0p3]
 
-            set failed {}
-            dict for {name limit} $limits {
-                set value [dict get $figures $name]
-                if {($name eq "zt_dbohm" && $value < $limit) || ($name ne "zt_dbohm" && $value > $limit)} {
-                    lappend failed $name
-                }
-            }
+            set failed [record::beyond $figures $limits]
             if {[llength $failed] > 0} {
                 lappend missed "$corner, $law law at [format %.2f $scale]: [join $failed {, }]"
             }
