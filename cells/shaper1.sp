@@ -42,8 +42,10 @@ XR2p   vdd  outp vss  rppd w=2u l=6.7u b=0
 XR2n   vdd  outn vss  rppd w=2u l=6.7u b=0
 
 * shaping capacitors, trim banks of nmos in inversion at about 0.95 V
-* A unit is 1.6 % of its node's capacitance at code 16, where the fixed part
-* brings the node to its nominal capacitance.
+* A unit is 1.6 % of its node's capacitance at code 16 as the trim_bank bench
+* measures it, where the fixed part brings the node to its nominal
+* capacitance. The pair's time constant moves less, about 1.27 % a code,
+* because part of the stage's effective capacitance is not trimmed.
 XC1p   xp   trim0 trim1 trim2 trim3 trim4 vdd vss trim_cap wfix=10.79u nfix=2 wu=0.41u wsw=7.84u wp=1.64u
 XC1n   xn   trim0 trim1 trim2 trim3 trim4 vdd vss trim_cap wfix=10.79u nfix=2 wu=0.41u wsw=7.84u wp=1.64u
 XC2p   outp trim0 trim1 trim2 trim3 trim4 vdd vss trim_cap wfix=6.78u nfix=2 wu=0.30u wsw=5.76u wp=1.2u

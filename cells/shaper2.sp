@@ -37,8 +37,10 @@ XR2p   vdd  outp   vss  rppd w=4u l=6.7u b=0
 XR2n   vdd  outn   vss  rppd w=4u l=6.7u b=0
 
 * shaping capacitors, trim banks of nmos in inversion at about 0.95 V
-* A unit is 1.6 % of its node's capacitance at code 16, where the fixed part
-* brings the node to its nominal capacitance. The outputs' banks are more
+* A unit is 1.6 % of its node's capacitance at code 16 as the trim_bank bench
+* measures it, where the fixed part brings the node to its nominal
+* capacitance; the pair's time constant moves less a code, part of the
+* stage's effective capacitance being untrimmed. The outputs' banks are more
 * than twice shaper1's, the gain stage's input being a smaller share of the
 * node.
 XC1p   xp   trim0 trim1 trim2 trim3 trim4 vdd vss trim_cap wfix=20.0u nfix=4 wu=0.79u wsw=15.2u wp=3.16u

@@ -190,8 +190,13 @@ unless stated.
 - Every testbench ties the photodiode's cathode net, and with it `pdref`, to
   vdd, which reverse-biases the photodiode by 0.7 to 0.9 V. Other cathode
   levels were not simulated.
-- The mean photocurrent may range from 0 to 50 µA. The offset at 50 µA is a
-  row of its own (offset_photocurrent_max, section 4). RZ PRBS7 at 200 µA
+- The mean photocurrent may range from 0 to 50 µA for the offset rows; the
+  offset at 50 µA is a row of its own (offset_photocurrent_max, section 4).
+  The pulse rows (half-bit ratios and ISI) are held with the photocurrent
+  of the RZ pattern itself. At 50 µA of mean photocurrent the half-bit
+  ratio spread fails its 0.03 at tt, 1.14 V, −40 °C with both reference
+  pins 5 % below their law, and in the calibrated mode at ss_cold
+  (section 3). RZ PRBS7 at 200 µA
   peak (mean 50.4 µA) still gives no bit error and an opening of 97.7 to
   98.9 % at tt, ss_cold and ff_cold, with the integrator drifting 0.82 to
   1.18 mV over the window (`make overload`, extracted core).
@@ -221,9 +226,9 @@ unless stated.
 The conditions under which the rows of section 4 are held are listed in the
 following table.
 
-=============================  ======  ======  ======  =====
-Condition                      Min     Typ     Max     Unit
-=============================  ======  ======  ======  =====
+=============================  ======  ======  ======  =====  ==============================================
+Condition                      Min     Typ     Max     Unit   Note
+=============================  ======  ======  ======  =====  ==============================================
 Supply vdd                     1.14    1.20    1.26    V
 Temperature                    −40     27      85      °C
 Photodiode capacitance Cpd     0.2     0.3     0.4     pF
@@ -232,20 +237,32 @@ Bit rate, RZ                           1.25            Gb/s
 Pulse photocurrent, peak               40              µA
 Pulse width at half amplitude          0.4             ns
 Pulse edges                            50              ps
-Mean photocurrent              0               50      µA
+Mean photocurrent              0               50      µA     offset rows; the pulse rows (half-bit ratios,
+                                                              ISI) only with the RZ pattern's own, see below
 Load, each output                      50              fF
 Reference clock clk_ref                125             MHz
 dvdd                           1.14    1.20    1.26    V
-=============================  ======  ======  ======  =====
+=============================  ======  ======  ======  =====  ==============================================
 
 The power row is judged at tt, 1.20 V, 27 °C (9.80 mW). Over supply and
 temperature it rises to 11.43 mW at tt, 1.26 V, 85 °C and 11.80 mW at ff,
 1.26 V, 85 °C with bcs passives (`make conditions`, extracted core), above
 the 11 mW that the specification states at the typical corner.
 
-The mean photocurrent range comes from `make sweep-photocurrent`
-(schematic, the four corners), where the systematic offset stayed below
-2.4 mV with every injection and sense device saturated at 50 µA.
+The mean photocurrent range of the offset rows comes from `make
+sweep-photocurrent` (schematic, the four corners), where the systematic
+offset stayed below 2.4 mV with every injection and sense device saturated
+at 50 µA; those rows hold to 50 µA as stated in section 4. That record runs
+the offset alone. The pulse rows (half-bit ratios and ISI) are held with
+the photocurrent of the RZ pattern itself, and no bench of the project runs
+the pulse on a mean photocurrent. At 50 µA of mean photocurrent the
+half-bit ratio spread over Cpd fails its 0.03 at tt, 1.14 V, −40 °C with
+both reference pins 5 % below their law, and in the calibrated mode at
+ss_cold at the code that the logic chose; dark, the same points hold. The
+mean photocurrent, like a low iref_n, takes current from the RGC input
+device, whose input impedance rises, so the input pole moves further with
+Cpd (the rgc_pole_budget item of section 9) and shifts the early half-bit
+sample; the calibration trims the shaping time constants, not that pole.
 
 The locked corners pair process, supply, temperature and passives as listed
 in the following table.
@@ -384,12 +401,19 @@ bandgap over rppd: 50 µA at 27 °C with the typical sheet, rising by
 1670 ppm/K, and inverse to the rppd sheet (benches/fixture_onchip.sp). Every
 shaping capacitor (shaper1, shaper2, the gain stage) is a trim bank of a
 fixed part and five binary parts, all nmos in inversion, and one code sets
-all of them. A unit is 1.6 % of its node at the middle code, so the time
-constants follow 1 + 0.016 (code − 16) from 0.74 to 1.24. An off part's
+all of them. A unit is 1.6 % of the node capacitance at the middle code, as
+the trim_bank testbench measures it (at 1.3 GHz, every neighbouring node at
+AC ground); the trim step row of section 4.2 is a step of that node
+capacitance. The shaping time constants move less than their node
+capacitance, because part of each stage's effective capacitance is not
+trimmed: shaper1's moves about 1.27 % of code 16's time constant a code
+(*Design review of the architecture*, section 14, finding P2), so the
+codes span less than 1 + 0.016 (code − 16) would give. An off part's
 channel is pulled to vdd through a pmos, where it is depleted, and never
 floats. The replica oscillator taucal_osc has a period set by the shaping
 load's rppd and an nmos capacitor of the shaping density, with its own bank
-at the same code, so its period follows the shaping R·C.
+at the same code, so its period follows the shaping R·C; it moves 1.62 % a
+code, more than the chain.
 
 After rst_n rises the logic waits 2500 reference cycles (20 µs at
 125 MHz) for the references to settle, enables the oscillator and proves

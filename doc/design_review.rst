@@ -14,7 +14,7 @@ its netlists and waveforms and by runs outside CI, which gave findings L1 to
 L10. The review of the second landing, with the drawn core and the model,
 gave M1 to M8, the review of the third landing N1 to N10, and the review of
 the calibrated-mode plan T1 to T5. Status reflects the runs named in
-section 8.
+section 9.
 
 2. Findings of the first review
 ===============================
@@ -511,7 +511,27 @@ findings are listed in the following table.
        2 fF to `in`.
      - cal_eye and cal_function rows; clock_gated_edges row.
 
-8. Status
+8. Findings on the documents
+============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - The banks' 1.6 % node law stood as the time constants' law, and 0 to
+       50 uA mean photocurrent for the pulse rows, whose spread fails at
+       50 uA.
+     - moderate
+     - Each stated as it holds.
+     - Datasheet, sections 3, 8.1
+
+9. Status
 =========
 
 The figures of sections 6 and 7 come from single bench runs and records

@@ -47,9 +47,12 @@ module frontend_model (
 );
     real rgc_out, shaper1_out, shaper2_out, gain_out, buffer_out;
 
-    // The trim scales every shaping time constant, the RGC output's
-    // included, by 1 + 0.016 (code - 16); the RGC input pair, the zeros and
-    // the buffer are not trimmed.
+    // The model scales every shaping time constant, the RGC output's
+    // included, by 1 + 0.016 (code - 16), the banks' law of node
+    // capacitance; the RGC input pair, the zeros and the buffer are not
+    // trimmed. The circuit's time constants move less a code (shaper1 about
+    // 1.27 %) and its RGC output is not trimmed, so away from code 16 the
+    // model is not compared with the transistors.
     real tau_ratio;
     assign tau_ratio = (1.0 + 0.016 * (trim_code - 16)) / (1.0 + 0.016 * (fit_code - 16));
 

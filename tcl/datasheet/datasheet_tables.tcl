@@ -39,7 +39,7 @@ namespace eval datasheet {
         shaper2_pair     "shaper2 pair frequency in the model"            %.3f
         offset_photocurrent_max "Output offset at 50 µA DC, mean ± 3σ"    %.2f
         supply_rejection "Input current for 10 mV on vdd"                 %.2f
-        trim_step_error  "Largest trim step error, in steps"              %.2f
+        trim_step_error  "Largest trim step error of node capacitance, in steps" %.2f
         cal_done         "Calibration refused (cal_error)"                %.0f
         cal_code_distance "Chosen code from the best code, steps"         %.0f
         cal_ratio_error  "Half-bit ratio error at the chosen code"        %.3f

@@ -39,9 +39,12 @@ R*C does, which holds the half-bit ratios at the crossings of the
 specification's ranges.
 
 The shaping capacitors are trim banks (cells/trim_cap.sp): a fixed part and
-five binary parts whose channels are switched to vss or pulled to vdd, so
-that one 5-bit code scales every shaping time constant by
-1 + 0.016 (code − 16). In the precision-reference mode the code is 16 and
+five binary parts whose channels are switched to vss or pulled to vdd, and
+one 5-bit code sets them all. A unit is 1.6 % of the node capacitance at
+code 16, as the trim_bank testbench measures it; the shaping time constants
+move less, because part of each stage's capacitance is not trimmed (shaper1
+about 1.27 % a code, *Design review of the architecture*, section 14,
+finding P2). In the precision-reference mode the code is 16 and
 the reference law below holds the rows. In the calibrated mode the
 references come from an on-chip bandgap over rppd, and after reset the
 calibration logic (rtl/taucal.sv) counts a replica oscillator of the shaping
@@ -145,7 +148,7 @@ SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 | Input current for 10 mV on vdd | Cpd 0.4 pF | 0.53 | 0.89 | 1.25 | µA | ≤ 10 | E | met |
 | shaper1 pair frequency in the model | – | 1.252 | 1.303 | 1.327 | GHz | 1.19 to 1.45 | E | met |
 | shaper2 pair frequency in the model | – | 1.366 | 1.419 | 1.432 | GHz | 1.27 to 1.55 | E | met |
-| Largest trim step error, in steps | – | 0.08 | 0.11 | 0.13 | – | ≤ 0.5 | E | met |
+| Largest trim step error of node capacitance, in steps | – | 0.08 | 0.11 | 0.13 | – | ≤ 0.5 | E | met |
 <!-- end of results -->
 
 The table comes from `.ci/run` on a fresh clone of commit 8ef1939 (8 cores): SIGNOFF OPEN calibrated, SIGNOFF PASS core, SIGNOFF PASS crossings, SIGNOFF PASS frontend. `make test` took 54 minutes wall and 274 CPU-minutes (user plus system), above the 30-minute and 200 CPU-minute aims; the trim banks roughly doubled the chain's simulated devices and the calibrated mode adds about 70 CPU-minutes.
