@@ -151,7 +151,7 @@ SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 | Largest trim step error of node capacitance, in steps | – | 0.08 | 0.11 | 0.13 | – | ≤ 0.5 | E | met |
 <!-- end of results -->
 
-The table comes from `.ci/run` on a fresh clone of commit 8ef1939 (8 cores): SIGNOFF OPEN calibrated, SIGNOFF PASS core, SIGNOFF PASS crossings, SIGNOFF PASS frontend. `make test` took 54 minutes wall and 274 CPU-minutes (user plus system), above the 30-minute and 200 CPU-minute aims; the trim banks roughly doubled the chain's simulated devices and the calibrated mode adds about 70 CPU-minutes.
+The table comes from `.ci/run` on a fresh clone of commit 6b0d5f9 (8 cores): SIGNOFF OPEN calibrated, SIGNOFF PASS core, SIGNOFF PASS crossings, SIGNOFF PASS frontend. `make test` took 66 minutes wall and 342 CPU-minutes (3982 s wall, 20369 s user and 138 s system), above the 30-minute and 150 CPU-minute aims, so a 2-core machine would overrun the 120-minute cut; the trim banks roughly doubled the chain's simulated devices and the calibrated mode adds about 70 CPU-minutes. The same circuits took 274 CPU-minutes in the CI run on commit 8ef1939; no bench changed between the two runs.
 
 The calibrated mode's rows (datasheet sections 4.5 and 8) calibrate at each
 locked corner with the oscillator on transistors and the logic in Icarus.
