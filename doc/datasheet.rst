@@ -473,6 +473,15 @@ rgc_output_trim                  the RGC output capacitance is not trimmed
 calibrated_model_agreement       the model is not compared with the transistors at the chosen code
 offset_crossing_50ua             offset at 50 µA 13.2 mV at ff, 1.14 V, 85 °C, wcs (a record)
 calibrated_crossings_record      the calibrated record at the crossings ran with failures
+review_ci_cost                   the whole CI takes 342 CPU-minutes against 150
+review_osc_tracking              oscillator step 1.62 % a code against shaper1's 1.27 %
+review_cal_reference             the oscillator does not follow the reference current
+review_logic_stall               the logic can stop with no flag during calibration
+review_powerup_logic             no power-on reset of the logic; power-up order not stated
+review_clock_range               a wrong reference clock ends in cal_done with a wrong code
+review_clk_coupling              clk_ref coupling taken from a rule, not from a drawn top
+review_top_cell                  no top cell with every port, no per-pin table of the logic
+review_stale_text                stale text and figures found at review, not yet corrected
 ===============================  ================================================================
 
 Further limits apply to every figure in this datasheet:

@@ -13,8 +13,8 @@ plan added cases S1 to S3. The landed circuit was reviewed again by reading
 its netlists and waveforms and by runs outside CI, which gave findings L1 to
 L10. The review of the second landing, with the drawn core and the model,
 gave M1 to M8, the review of the third landing N1 to N10, and the review of
-the calibrated-mode plan T1 to T5. Status reflects the runs named in
-section 9.
+the calibrated-mode plan T1 to T5, and the review of the calibrated-mode
+landing P1 to P10. Status reflects the runs named in section 10.
 
 2. Findings of the first review
 ===============================
@@ -511,7 +511,100 @@ findings are listed in the following table.
        2 fF to `in`.
      - cal_eye and cal_function rows; clock_gated_edges row.
 
-8. Findings on the documents
+8. Findings of the review of the calibrated-mode landing
+=========================================================
+
+The landing of the calibrated mode was reviewed by a clean-clone CI run,
+runs at points that no configuration holds, probes of the logic and a
+reading of the documents (*Design review of the architecture*, section 14).
+Its findings are listed in the following table. Only P9 is repaired; every
+other finding stands open in signoff/pending under the key named in its
+row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - P1
+     - CI costs more than a 2-core machine can give inside the 120-minute
+       cut: 54 min and 274 CPU-minutes on 8ef1939; the eye runs at the 5 ps
+       step ceiling dominate.
+     - serious
+     - None yet: no step study has been run and no run was cut.
+       Pending: review_ci_cost.
+     - CI CPU time printed by .ci/run (342 CPU-minutes on 6b0d5f9).
+   * - P2
+     - The replica oscillator does not track shaper1: period times the
+       pair frequency moves −3.67 to +3.99 % over eight points; shaper1's
+       time constant moves 1.27 % a code, the oscillator 1.62 %.
+     - serious
+     - None yet in the circuit; the datasheet states both steps (D1).
+       Pending: review_osc_tracking.
+     - osc_tracking and cal_code_distance rows (signoff/calibrated.toml,
+       the latter missed at ss_cold and ff_cold); `make trim-search`.
+   * - P3
+     - With the on-chip law 5 % low at ss, 1.14 V, 85 °C, wcs the chosen
+       code lies 3 steps from the best; the oscillator ignores the
+       reference current.
+     - serious
+     - None yet. Pending: review_cal_reference.
+     - Not covered: no trim bench runs the on-chip law at 0.95 and 1.05.
+   * - P4
+     - trim_force raised during calibration, or clk_ref lost, stops the
+       logic with neither cal_done nor cal_error; the oscillator may run
+       on.
+     - serious
+     - None yet. Pending: review_logic_stall.
+     - Not covered: no case of the logic bench (tb/taucal_tb.sv) raises
+       trim_force during calibration or stops clk_ref for good.
+   * - P5
+     - No defined power-up: rst_n high as dvdd rises leaves the outputs
+       unknown, and a clock gate enable latched low freezes the logic.
+     - serious
+     - None yet. Pending: review_powerup_logic.
+     - Not covered: the reset test (tb/taucal_reset_tb.sv) checks the
+       outputs only after rst_n has fallen once.
+   * - P6
+     - A wrong reference clock (130 or 156.25 MHz) ends in cal_done with a
+       wrong code.
+     - moderate
+     - None yet. Pending: review_clock_range.
+     - Not covered: the logic bench accepts cal_done at 100 and
+       156.25 MHz where the code is that clock's ideal one.
+   * - P7
+     - The calibrated eye rests on a 0.5 fF clk_ref coupling rule that no
+       drawn top checks, at one clock phase.
+     - moderate
+     - None yet. Pending: review_clk_coupling.
+     - cal_eye row at 0.5 fF and one phase (signoff/calibrated.toml);
+       no extracted top.
+   * - P8
+     - No top cell with every port; the datasheet lacks a per-pin table for
+       the logic pins, calibration power and worst calibration time.
+     - moderate
+     - None yet. Pending: review_top_cell.
+     - Not covered.
+   * - P9
+     - 27 files of model-test scratch were committed in model/.
+     - moderate
+     - Removed and ignored (commit 2a94c4c); the tests write into their
+       own temporary folder.
+     - git status clean after `make unit` on 2a94c4c; the CI run on
+       6b0d5f9 wrote nothing into model/.
+   * - P10
+     - Stale text and figures: the TARGET comment's 52.4 ns, `make`'s
+       stated time, curves of d6ad26f, review figures against the table,
+       the trim-bank bench missing shaper1's xp bank, and others.
+     - minor
+     - None yet. Pending: review_stale_text.
+     - Reading; not redone.
+
+9. Findings on the documents
 ============================
 
 .. list-table::
@@ -531,8 +624,8 @@ findings are listed in the following table.
      - Each stated as it holds.
      - Datasheet, sections 3, 8.1
 
-9. Status
-=========
+10. Status
+==========
 
 The figures of sections 6 and 7 come from single bench runs and records
 named in the design notes, on the circuits of this release; the CI run of
@@ -546,4 +639,5 @@ of its period against the plan's 1 %. The offset at 50 uA misses at one
 crossing (ff, 1.14 V, 85 C, wcs, 13.2 mV, a record), and the RGC output
 pole is not trimmed. These items, the RGC input pair's 4 GHz budget, the
 model_agreement row in the calibrated mode and the failed parts of the
-calibrated crossing record stay in signoff/pending.
+calibrated crossing record stay in signoff/pending, with every finding of
+section 8 but P9.
