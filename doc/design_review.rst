@@ -545,8 +545,9 @@ row.
      - serious
      - None yet in the circuit; the datasheet states both steps (D1).
        Pending: review_osc_tracking.
-     - osc_tracking and cal_code_distance rows (signoff/calibrated.toml,
-       the latter missed at ss_cold and ff_cold); `make trim-search`.
+     - cal_code_distance row (signoff/calibrated.toml, missed at ss_cold
+       and ff_cold) and `make trim-search`; the osc_tracking row as built
+       divides by one rppd and one nmos, not by the stage, and passes.
    * - P3
      - With the on-chip law 5 % low at ss, 1.14 V, 85 °C, wcs the chosen
        code lies 3 steps from the best; the oscillator ignores the
